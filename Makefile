@@ -1,0 +1,49 @@
+# sikpa build, typical run and tests
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build lines seq typical test unit signoff twotone-sweep clean
+
+all: build typical
+
+build: lines seq
+
+lines: build/cells/lines.sp
+
+build/cells/lines.sp: lines/lines.toml lines/scpw.py
+	$(PYTHON) lines/scpw.py lines/lines.toml -o $@
+
+# sequencer: Icarus build for d_cosim, and the gate netlist on the kit's cells
+seq: build/seq/sequencer.vvp build/seq/sequencer_gates.sp
+
+build/seq/sequencer.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
+	mkdir -p build/seq
+	iverilog -g2012 -Wall -s sequencer_cosim -o $@ rtl/sequencer_cosim.sv rtl/sequencer.sv
+
+build/seq/sequencer_synth.json: rtl/sequencer.sv rtl/synth.tcl
+	mkdir -p build/seq
+	yosys -q -l build/seq/sequencer_synth.log -c rtl/synth.tcl
+
+build/seq/sequencer_gates.sp: build/seq/sequencer_synth.json rtl/gates2spice.py
+	$(PYTHON) rtl/gates2spice.py $< -o $@ --subckt sequencer_gates --ports clk rst_n en cb_en bias_en ready
+
+# typical run of the amplifier, with its table
+typical: build
+	signoff sim signoff/sikpa.toml sparam compress dcpower system --corner tt
+	@cat build/signoff/sikpa.sim.sparam+compress+dcpower+system/spec/table.md
+
+test: build unit signoff
+
+unit: build
+	$(PYTHON) -m unittest discover -s tests -v
+
+signoff: build
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# The longer two-tone sweep; its record is committed, failed runs too.
+twotone-sweep: build
+	$(PYTHON) benches/twotone_sweep.py doc/records/twotone_sweep.md
+
+clean:
+	rm -rf build

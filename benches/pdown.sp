@@ -1,0 +1,33 @@
+* pdown: power-down current with the synthesised sequencer on the kit's cells, CLK running
+.include ../cells/sikpa.sp
+.include $ROOT/build/seq/sequencer_gates.sp
+
+vvcc vcc_in 0 {vdd}
+rvcc vcc_in vcc 0.1
+vvddl vddl 0 {vddl}
+iref 0 iref dc 100u
+rref iref 0 10meg
+cref iref 0 1p
+
+* clock edges at 0, 10, 20 ns; RST_N low for three cycles; EN held low
+vclk clk_src 0 pulse(0 {vddl} 0 100p 100p 4.9n 10n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 25n 0 25.1n {vddl})
+rrst rst_src rst_n 50
+ven en_src 0 0
+ren en_src en 50
+
+xseq clk rst_n en cb_seq bias_seq ready_seq vddl 0 sequencer_gates
+xbuf_cb cb_en cb_seq vddl 0 sg13g2_buf_1
+xbuf_bias bias_en bias_seq vddl 0 sg13g2_buf_1
+xbuf_ready ready ready_seq vddl 0 sg13g2_buf_1
+
+xdut rfin rfout vcc vddl 0 iref cb_en bias_en sikpa
+rp1 rfin 0 50
+rp2 rfout 0 50
+
+* ten whole clock cycles, well after reset
+.tran 20p 150n
+.meas tran ivcc avg i(vvcc) from=50n to=150n
+.meas tran ivddl avg i(vvddl) from=50n to=150n
+.meas tran i_pd_ua param='-1e6*(ivcc + ivddl)'

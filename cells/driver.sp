@@ -1,0 +1,23 @@
+* sikpa driver stage: npn13G2 cascode, about 12 mA
+.subckt driver b c vcb mid e vss
+
+* lower devices, common emitter
+* 10 emitters at 1.2 mA each sit near peak fT and give the driver room for 6 dBm into the interstage.
+* Two devices rather than one halve the spread of the kit's per-device area mismatch.
+xq1a mid b e vss npn13G2 Nx=5
+xq1b mid b e vss npn13G2 Nx=5
+
+* upper device, common base
+xq2 c vcb mid vss npn13G2 Nx=10
+
+* at-device base bypass
+* A small plate keeps the bypass capacitive up to 110 GHz; a larger one turns inductive and gives the
+* common-base device a negative output resistance above 90 GHz. The 3 ohm stopper damps what is left.
+xrg vcb gc vss rsil w=5u l=1u
+xcg gc vss vss cap_rfcmim w=10.8u l=10.8u wfeed=5u
+
+* wire estimates
+cwb b vss 4f
+cwm mid vss 6f
+cwc c vss 5f
+.ends driver

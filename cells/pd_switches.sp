@@ -1,0 +1,46 @@
+* pd_switches: VDDL to VCC level shifters and the shutdown interlock
+.subckt pd_switches cb_en bias_en sense1 sense2 con coff bon boff vddl vcc vss
+
+* cb_en shifter
+xmp_cb_inv cb_inv cb_en vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; lv, VDDL side
+xmn_cb_inv cb_inv cb_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmn_cb_set cb_hv_n cb_en vss vss sg13_hv_nmos w=6u l=0.45u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; three times the latch PMOS at 1.08 V gate drive
+xmn_cb_reset cb_hv cb_inv vss vss sg13_hv_nmos w=6u l=0.45u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmp_cb_latch_n cb_hv_n cb_hv vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; weak latch
+xmp_cb_latch cb_hv cb_hv_n vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* bias_en shifter
+xmp_bias_inv bias_inv bias_en vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; lv, VDDL side
+xmn_bias_inv bias_inv bias_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmn_bias_set bias_hv_n bias_en vss vss sg13_hv_nmos w=6u l=0.45u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; three times the latch PMOS at 1.08 V gate drive
+xmn_bias_reset bias_hv bias_inv vss vss sg13_hv_nmos w=6u l=0.45u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmp_bias_latch_n bias_hv_n bias_hv vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; weak latch
+xmp_bias_latch bias_hv bias_hv_n vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* bias enables
+xmp_bon bon bias_hv_n vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives about 0.1 pF of gates
+xmn_bon bon bias_hv_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_boff boff bias_hv vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmn_boff boff bias_hv vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* Bias line sense. lines_low is pulled up only once cb is off, and either bias line above
+* about 0.3 V holds it down, so con outlives cb_en until the stage bases are discharged.
+xmp_lines_up lines_low cb_hv vcc vcc sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; weak
+xmp_lines_snap lines_low con vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; finishes the edge once con falls
+xmn_sense1 lines_low sense1 vss vss sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; beats the pull-up with 0.3 V on the line
+xmn_sense2 lines_low sense2 vss vss sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+
+* con = cb_hv or not lines_low
+xmp_con_a con cb_hv_n vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives about 0.1 pF of gates
+xmp_con_b con lines_low vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmn_con_a con cb_hv_n con_mid vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmn_con_b con_mid lines_low vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_coff coff con vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmn_coff coff con vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* wire load estimates
+cw_con con vss 30f
+cw_coff coff vss 30f
+cw_bon bon vss 30f
+cw_boff boff vss 30f
+.ends pd_switches

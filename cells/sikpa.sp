@@ -1,0 +1,60 @@
+* sikpa: the whole amplifier, with its lines, DC blocks and supply decoupling
+.include sikpa_core.sp
+.include ../build/cells/lines.sp
+
+* input match
+* The shorted stub also gives the pad a DC path to ground.
+.subckt input_match rfin b vss
+xtl_in_stub rfin vss vss tl_in_stub
+xc_in rfin n_in vss cap_rfcmim w=34u l=34u wfeed=5u
+xtl_in n_in b vss tl_in
+.ends input_match
+
+* interstage, from the driver collector to the output stage base
+* The 2 ohm feed at the stub's end takes the Q out of the stub below the band, where shorted
+* stubs alone leave the ports nearly lossless and mu barely above 1.
+.subckt interstage c b vcc vss
+xtl_stub1 c se vss tl_stub1
+xc_se se vss vss cap_rfcmim w=18.6u l=18.6u wfeed=5u
+xr_se se vcc vss rsil w=30u l=7.6u
+xc_is c n_is vss cap_rfcmim w=11.7u l=11.7u wfeed=5u
+xtl_is n_is b vss tl_is
+.ends interstage
+
+* output match, from the output collector to the 50 ohm pad
+.subckt output_match c rfout vcc vss
+xtl_stub2 c se vss tl_stub2
+xc_se se vss vss cap_rfcmim w=18.6u l=18.6u wfeed=5u
+xr_se se vcc vss rsil w=30u l=6.8u
+xc_out c n_out vss cap_rfcmim w=20.7u l=20.7u wfeed=5u
+xtl_out n_out rfout vss tl_out
+xtl_out_stub rfout vss vss tl_out_stub
+.ends output_match
+
+* supply decoupling
+* Four small plates stay a low impedance at 60 GHz; the damped bulk plate covers the low end.
+.subckt supply_decap vcc vss
+xc_dec1 vcc vss vss cap_rfcmim w=20u l=20u wfeed=5u
+xc_dec2 vcc vss vss cap_rfcmim w=20u l=20u wfeed=5u
+xc_dec3 vcc vss vss cap_rfcmim w=20u l=20u wfeed=5u
+xc_dec4 vcc vss vss cap_rfcmim w=20u l=20u wfeed=5u
+xc_bulk vcc n_bulk cap_cmim w=60u l=60u
+xr_bulk n_bulk vss vss rsil w=6u l=0.5u
+.ends supply_decap
+
+.subckt sikpa rfin rfout vcc vddl vss iref cb_en bias_en
+xin rfin b1 vss input_match
+
+* driver, with its emitter return
+xdriver b1 c1 vcb1 mid1 e1 vss driver
+le1 e1 vss 15p
+
+xinter c1 b3 vcc vss interstage
+
+* drawn core, with the output stage's emitter return
+xcore b3 c4 e3 b1 vcb1 mid1 vcc vddl vss iref cb_en bias_en sikpa_core
+le3 e3 vss 8p
+
+xout c4 rfout vcc vss output_match
+xdecap vcc vss supply_decap
+.ends sikpa

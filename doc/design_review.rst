@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan of sikpa was reviewed before any design work, by reviewers who had no part in it and were
+given only the requirements and the plan. A second reading of the plan later raised three more cases
+(S1 to S3). Each line below gives the failing case, how bad it was, what the design does about it, and
+the test or run that now covers it. Figures for each run are in the README's table of results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - A single small mirror diode at 100 uA runs far below the stages' current density, and rppd
+       ballast can only lower a base, so the output stage would get about 3 mA instead of 24 mA,
+       and an offset trimmed at typical moves by tens of percent over corners.
+     - every gain row missed
+     - An hv PMOS copy of IREF feeds one npn13G2 reference a stage at that stage's density (1:10 for
+       the driver, 1:30 for the output stage). Each reference is diode-connected, its base resistor
+       is the stage ballast scaled by the same ratio, and the base currents are allowed for in the
+       copy ratio (see S1). All of it is off in power-down.
+     - bias bench, own rows bias_driver and bias_output at every corner and their mismatch rows
+       over 8 samples; dcpower.
+   * - R2
+     - Waking up, the middle node of each cascode starts at 0 V, so the upper device charges it
+       while it stands off nearly all of VCC.
+     - vce_conducting missed at every corner
+     - Each middle node is precharged from a one-Vbe node of the diode stack through tens of kohm
+       of rppd from the moment cb_en rises.
+     - wake (vce_conducting) at every corner, every HBT scanned.
+   * - R3
+     - bias_en rose with the cascode base still up to 0.2 V low, so the upper device started its
+       current at up to 1.65 V.
+     - device beyond its rating
+     - The follower's pull-up gets a wake boost while cb_en is high and bias_en low, and the
+       sequencer gives the base two clock cycles before bias_en.
+     - wake prints the VCB error at the bias_en edge, held by the own row wake_vcb_at_bias_en.
+   * - R4
+     - VCB = Vbe + 0.6 V puts the upper device at 1.5 V or more at fast, and a plain 2 Vbe reference
+       leaves the pull-up no headroom at slow_cold.
+     - vce_conducting or wake missed
+     - VCB = 1.55 V + 0.5 (VCC - 2.0 V) at 27 C from a divider on the diode stack.
+     - sparam prints VCB and the upper Vce, held by own rows upper_vce at every corner and over 8
+       samples.
+   * - R5
+     - RST_N drops both enables at once through two level shifters of unbounded skew; if the
+       cascode-base path wins, VCB falls under full stage current.
+     - device at risk entering power-down
+     - An interlock in the VCC domain keeps the cascode base up until the bias lines are down, and
+       the follower's gate goes to VCC in power-down so that it cannot sink.
+     - sleep bench (own row sleep_vce): EN falling, RST_N, and RST_N with bias_en about 1 ns late.
+   * - R6
+     - A cold start can stall the HBT operating point, ngspice falls back to a transient one, and
+       the wake is then measured from a head start.
+     - wake rows read as met when not
+     - The wake run holds RST_N low three cycles and the macro asleep 30 ns before EN, and records
+       the start state.
+     - own rows wake_start_current, wake_start_vcb, wake_start_shifters and wake_start_op at every
+       corner.
+   * - R7
+     - The sequencer's flops clocked while asleep draw about 17 uA, far over the 5 uA limit, and a
+       power-down bench without the logic would not see it.
+     - pd_current missed, unseen
+     - The clock is gated while asleep. The pdown bench runs the synthesised sequencer on the kit's
+       transistor-level cells with CLK running.
+     - pdown at fast, 85 C; the planted fault clock_gate_bypass must fail pd_current.
+   * - R8
+     - At slow the output stage alone compresses 0.8 dB at 6 dBm and an 8 mA driver adds 0.5 dB.
+     - compression missed at slow
+     - The driver runs at 12 mA and the interstage presents it a resistive load near 50 ohm, so the
+       output stage takes most of the compression budget.
+     - compress at slow. The driver-only drive sweep is not built yet and is listed as pending.
+   * - R9
+     - A plain cmim bypass carries 20 to 25 pH and turns inductive above 15 GHz, which makes the
+       common-base device a negative resistance; capacitance-only models hide it.
+     - mu read as met when not
+     - Each upper base has a small cap_rfcmim at the device behind a few ohm of rsil, and the cmim
+       bypass sits behind a feed resistor. Every RF-path MIM is simulated as cap_rfcmim, and the
+       emitter returns are explicit inductors outside the core.
+     - sparam (mu) at every corner; the planted fault no_base_bypass must fail mu.
+   * - R10
+     - A carrier from the end of the wake to 200 ns costs as much as 37 compression runs.
+     - CI over its time aim
+     - The carrier starts at READY and the run ends 3 ns later.
+     - The whole sign-off run is timed in the README.
+   * - R11
+     - In class A the efficiency at 6 dBm comes to about 6%.
+     - stretch row unmet
+     - None yet: class-AB bias of the output stage is the lever, once the binding rows are met.
+     - compress at typical prints pae_6dbm_pct.
+   * - S1
+     - An npn beta helper holds each mirror reference about two Vbe up, so a conducting HBT sits
+       above 1.5 V, and at slow_cold the PMOS copy has no headroom left.
+     - vce_conducting and bias missed
+     - Fixed: no beta helper. Each reference is diode-connected and the copy ratio allows for the
+       base currents.
+     - bias rows at every corner; wake and sleep scan the reference devices too.
+   * - S2
+     - The mu row cannot see a mode that grows between the stages, since S12 is small and mu falls
+       to about 1/abs(S22).
+     - oscillation unseen
+     - Fixed: an awake transient with current kicks at the interstage and both middle nodes, with
+       steps under 1 ps, must show the ringing die away.
+     - ring bench, own row ringing at every corner.
+   * - S3
+     - The wake bench took its settled value over 190 to 200 ns, only about 134 ns after EN, so
+       slow settling read as met.
+     - wake rows read as met when not
+     - Fixed: the settled currents and VCB come from an awake operating point of the same circuit
+       at the same corner.
+     - wake at every corner.

@@ -1,0 +1,220 @@
+"""Drive searches of compress.py on Python stand-ins, and the command once through ngspice."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy
+from scipy import integrate, optimize
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import compress  # noqa: E402
+
+SCRIPT = ROOT / "benches" / "compress.py"
+TEMPLATE = ROOT / "tests" / "cases" / "compress_limiter.sp"
+CELLS = ROOT / "tests" / "cases" / "compress_limiter_cells.sp"
+HEADER = "* test corner\n.temp 27\n.param vdd=2.0\n.param vddl=1.2\n.option reltol=1e-4\n"
+NAMES = ("gain_drop_6dbm_db", "pae_6dbm_pct", "op1db_dbm")
+
+
+class Tanh:
+    """Memoryless amplifier vout = vsat tanh(gain vin / vsat), matched input, so vin is half the EMF."""
+
+    def __init__(self, gain, vsat, pdc_w=0.05):
+        self.gain, self.vsat, self.pdc_w = gain, vsat, pdc_w
+        self.calls = 0
+
+    def output(self, vin):
+        return self.vsat * numpy.tanh(self.gain * vin / self.vsat)
+
+    def measure(self, pin_dbm):
+        self.calls += 1
+        amp = compress.amplitude(pin_dbm)
+        theta = 2 * math.pi * numpy.arange(4096) / 4096
+        fundamental = 2 * abs(numpy.fft.rfft(self.output(amp / 2 * numpy.sin(theta)))[1]) / 4096
+        return compress.Drive(amp, pin_dbm, 10 * math.log10(fundamental ** 2 / 100 / 1e-3), self.pdc_w)
+
+    # reference answers by quadrature of the describing function
+    def fundamental(self, vin):
+        return 2 / math.pi * integrate.quad(lambda theta: self.output(vin * math.sin(theta)) * math.sin(theta), 0, math.pi,
+                                            epsabs=1e-13, epsrel=1e-12)[0]
+
+    def p1db_dbm(self):
+        vin = optimize.brentq(lambda v: self.fundamental(v) / (self.gain * v) - 10 ** (-1 / 20), 1e-3, 10 * self.vsat / self.gain)
+        return 10 * math.log10(self.fundamental(vin) ** 2 / 100 / 1e-3)
+
+    def at_6dbm(self):
+        """(gain drop in dB, PAE in %) at exactly 6 dBm out."""
+        wanted = math.sqrt(2 * 50 * 10 ** 0.6 * 1e-3)
+        vin = optimize.brentq(lambda v: self.fundamental(v) - wanted, 1e-4, 10 * self.vsat / self.gain)
+        pin_w = (2 * vin) ** 2 / (8 * 50)
+        gain_db = 10 * math.log10(10 ** 0.6 * 1e-3 / pin_w)
+        return 20 * math.log10(self.gain) - gain_db, 100 * (10 ** 0.6 * 1e-3 - pin_w) / self.pdc_w
+
+
+class Search(unittest.TestCase):
+    def test_known_p1db(self):
+        for gain, vsat in ((4, 1.35), (10, 1.0), (3, 2.0)):
+            amplifier = Tanh(gain, vsat)
+            figures, points = compress.compression(amplifier.measure, 20 * math.log10(gain))
+            expected = amplifier.p1db_dbm()
+            self.assertAlmostEqual(figures["op1db_dbm"], expected, delta=0.1, msg=f"gain {gain}, vsat {vsat}")
+            self.assertLessEqual(len(points), compress.RUNS_TARGET + compress.RUNS_COMPRESSION)
+
+    def test_6dbm_point_and_pae(self):
+        amplifier = Tanh(4, 1.35, pdc_w=0.05)
+        figures, _ = compress.compression(amplifier.measure, 20 * math.log10(4))
+        drop, pae = amplifier.at_6dbm()
+        self.assertGreater(drop, 0.3, "the reference point must sit in compression for this test to bite")
+        self.assertAlmostEqual(figures["gain_drop_6dbm_db"], drop, delta=0.02)
+        self.assertAlmostEqual(figures["pae_6dbm_pct"], pae, delta=0.2)
+
+    def test_small_signal_gain_taken_from_s21(self):
+        # The same amplifier judged against an S21 1 dB higher shows a drop 1 dB larger.
+        amplifier = Tanh(4, 1.35)
+        plain, _ = compress.compression(amplifier.measure, 20 * math.log10(4))
+        shifted, _ = compress.compression(Tanh(4, 1.35).measure, 20 * math.log10(4) + 0.5)
+        self.assertAlmostEqual(shifted["gain_drop_6dbm_db"] - plain["gain_drop_6dbm_db"], 0.5, delta=0.05)
+
+    def test_gain_never_drops_1db(self):
+        # Saturating far above the allowed drive: at +10 dBm in, tanh has not compressed 1 dB.
+        amplifier = Tanh(4, 20.0)
+        with self.assertRaisesRegex(compress.SearchError, "1 dB below S21 is not reached at the largest allowed drive"):
+            compress.compression(amplifier.measure, 20 * math.log10(4))
+        self.assertLessEqual(amplifier.calls, compress.RUNS_TARGET + compress.RUNS_COMPRESSION)
+
+    def test_output_never_reaches_6dbm(self):
+        amplifier = Tanh(4, 0.3)
+        with self.assertRaisesRegex(compress.SearchError, "6 dBm output is not reached"):
+            compress.compression(amplifier.measure, 20 * math.log10(4))
+        self.assertLessEqual(amplifier.calls, compress.RUNS_TARGET)
+
+    def test_failed_simulation(self):
+        amplifier = Tanh(4, 1.35)
+
+        def measure(pin_dbm):
+            if amplifier.calls == 1:
+                raise compress.SimulationError("compress_tran2: ngspice reported 'Timestep too small'")
+            return amplifier.measure(pin_dbm)
+
+        with self.assertRaises(compress.SimulationError):
+            compress.compression(measure, 20 * math.log10(4))
+
+    def test_search_bounded_by_count(self):
+        # An output that jumps with the drive never settles within 0.05 dB.
+        calls = []
+
+        def measure(pin_dbm):
+            calls.append(pin_dbm)
+            return compress.Drive(1.0, pin_dbm, 6.0 + (0.5 if len(calls) % 2 else -0.5), 0.05)
+
+        with self.assertRaises(compress.SearchError):
+            compress.compression(measure, 10.0)
+        self.assertLessEqual(len(calls), compress.RUNS_TARGET)
+
+    def test_amplitude(self):
+        # 10 dBm available behind 50 ohm is 10 mW = amp^2 / 400, so amp = 2 V
+        self.assertAlmostEqual(compress.amplitude(10.0), 2.0, places=9)
+
+
+class Command(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory(prefix="compress_")
+        self.run_folder = Path(self.folder.name, "run")
+        self.run_folder.mkdir()
+        self.header = Path(self.folder.name, "header.spice")
+        self.header.write_text(HEADER)
+        self.environment = dict(os.environ, SIGNOFF_DIR=str(self.run_folder), SIGNOFF_HEADER=str(self.header),
+                                SIGNOFF_NETLIST=str(CELLS), SIGNOFF_CORNER="tt")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def command(self, template=TEMPLATE, environment=None):
+        return subprocess.run([sys.executable, str(SCRIPT), str(template)], capture_output=True, text=True,
+                              env=environment or self.environment, cwd=ROOT, timeout=600)
+
+    def refused(self, done, words):
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("=", done.stdout, "no figure is printed after a failure")
+        self.assertNotIn("Traceback", done.stderr)
+        for word in words:
+            self.assertIn(word, done.stderr)
+
+    def test_limiter_through_ngspice(self):
+        done = self.command()
+        self.assertEqual(done.returncode, 0, done.stderr)
+        lines = done.stdout.strip().split("\n")
+        found = {name: float(value) for name, value in (re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in lines)}
+        self.assertEqual(tuple(found), NAMES)
+
+        # S21 of the limiter at small signal: 50 ohm load behind 10 ohm, 2 x 50 / 110
+        s21 = 20 * math.log10(100 / 110)
+        self.assertRegex(done.stderr, rf"S21 at 60 GHz: {s21:.3f} dB")
+
+        # Dummy supplies: 2.0 V on 200 ohm and 1.2 V on 1 kohm is 21.44 mW, and 6 dBm out within 0.05 dB
+        pin_mw = 10 ** ((6.0 - s21 + found["gain_drop_6dbm_db"]) / 10)
+        self.assertAlmostEqual(found["pae_6dbm_pct"], 100 * (10 ** 0.6 - pin_mw) / 21.44, delta=0.3)
+        self.assertGreater(found["gain_drop_6dbm_db"], 0.1)
+        self.assertLess(found["gain_drop_6dbm_db"], 1.0)
+        self.assertGreater(found["op1db_dbm"], 6.0)
+
+        # every deck carries both files and runs 3 ns from the operating point with steps of 0.2 ps at most
+        decks = sorted(self.run_folder.glob("compress_tran*.sp"))
+        self.assertTrue(2 <= len(decks) <= compress.RUNS_TARGET + compress.RUNS_COMPRESSION)
+        for deck in [self.run_folder / "compress_ac.sp", *decks]:
+            text = deck.read_text()
+            self.assertIn(f'.include "{self.header}"', text)
+            self.assertIn(f'.include "{CELLS}"', text)
+            self.assertNotIn("uic", text.lower())
+        for deck in decks:
+            _, stop, _, largest = re.search(r"(?m)^tran (\S+) (\S+) (\S+) (\S+)$", deck.read_text()).groups()
+            self.assertEqual(float(stop), 3e-9)
+            self.assertLessEqual(float(largest), 0.2e-12)
+        self.assertEqual({path.parent for path in self.run_folder.rglob("*")}, {self.run_folder})
+
+    def test_simulation_error(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".sp", dir=self.folder.name, delete=False) as broken:
+            broken.write(TEMPLATE.read_text().replace("compress_limiter", "compress_nolimiter"))
+        self.refused(self.command(broken.name), ["error:", "compress_ac"])
+
+    def test_timestep_too_small(self):
+        # A stand-in ngspice that gives up the way SG13G2 runs do
+        tools = Path(self.folder.name, "bin")
+        tools.mkdir()
+        fake = tools / "ngspice"
+        fake.write_text("#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small; time = 1.2e-10, timestep = 1.25e-22'\n"
+                        "echo 'tran simulation(s) aborted'\nexit 0\n")
+        fake.chmod(0o755)
+        environment = dict(self.environment, PATH=f"{tools}:{os.environ['PATH']}")
+        self.refused(self.command(environment=environment), ["Timestep too small"])
+
+    def test_template_contract(self):
+        cases = {
+            "amp": (".param amp=0", ".param amp=0.5"),
+            "vrf": ("sin(0 {amp} 60g)", "sin(0 {amp} 61g)"),
+            "source resistor": ("rsrc rfsrc rfin 50", "rsrc rfsrc rfin 75"),
+            "vvddl": ("vvddl vddl 0 dc {vddl}", "vvddl vddl 0 dc 1.2"),
+            "circuit only": ("rddl vddl 0 1k", "rddl vddl 0 1k\n.tran 1p 1n"),
+        }
+        for word, (old, new) in cases.items():
+            template = Path(self.folder.name, f"{word.replace(' ', '_')}.sp")
+            text = TEMPLATE.read_text()
+            self.assertIn(old, text)
+            template.write_text(text.replace(old, new))
+            self.refused(self.command(template), ["error:", word])
+
+    def test_missing_template_and_settings(self):
+        self.refused(self.command(Path(self.folder.name, "none.sp")), ["cannot read"])
+        environment = {key: value for key, value in self.environment.items() if key != "SIGNOFF_NETLIST"}
+        self.refused(self.command(environment=environment), ["SIGNOFF_NETLIST"])
+
+
+if __name__ == "__main__":
+    unittest.main()
