@@ -1,12 +1,7 @@
 * sikpa held awake, with its supplies and reference
 .include ../cells/sikpa.sp
 
-vvcc vcc_in 0 {vdd}
-rvcc vcc_in vcc 0.1
-vvddl vddl 0 {vddl}
-iref 0 iref dc 100u
-rref iref 0 10meg
-cref iref 0 1p
+.include supplies.inc
 
 * enables tied high through the kit buffers
 xbuf_cb cb_en vddl vddl 0 sg13g2_buf_1

@@ -2,12 +2,7 @@
 .include ../cells/sikpa.sp
 .include $ROOT/build/seq/sequencer_gates.sp
 
-vvcc vcc_in 0 {vdd}
-rvcc vcc_in vcc 0.1
-vvddl vddl 0 {vddl}
-iref 0 iref dc 100u
-rref iref 0 10meg
-cref iref 0 1p
+.include supplies.inc
 
 * clock edges at 0, 10, 20 ns; RST_N low for three cycles; EN held low
 vclk clk_src 0 pulse(0 {vddl} 0 100p 100p 4.9n 10n)

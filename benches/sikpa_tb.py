@@ -33,6 +33,7 @@ def fixture(name, folder):
     """A bench include with its own includes and $ROOT made absolute for a deck in another folder."""
     text = (ROOT / "benches" / name).read_text()
     text = re.sub(r"(?im)^\.include\s+\.\./cells/", f".include {ROOT}/cells/", text)
+    text = re.sub(r"(?im)^\.include\s+(?=supplies\.inc)", f".include {ROOT}/benches/", text)
     # ngspice lowers the case of sim_args, so the model file is linked under a lower-case name.
     if "$ROOT/build/seq/sequencer.vvp" in text:
         link = Path(folder) / "sequencer.vvp"
@@ -141,6 +142,16 @@ def hbt_probes(texts, instance="xdut", top="sikpa", nodes=None):
     if not found:
         raise BenchError(f"no {HBT} was found under {instance}")
     return found
+
+
+TOP_NODES = ["rfin", "rfout", "vcc", "vddl", "0", "iref", "cb_en", "bias_en"]
+
+
+def amplifier_probes(settings):
+    """Probes of every HBT in the amplifier that the bench decks instantiate as xdut."""
+    netlist = Path(settings["netlist"]).read_text()
+    cells = [(ROOT / "cells" / name).read_text() for name in ("sikpa.sp", "sikpa_core.sp")]
+    return hbt_probes([netlist, *cells], nodes=TOP_NODES)
 
 
 def vce_conducting(data, probes, start=None, stop=None):

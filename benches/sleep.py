@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sikpa_tb  # noqa: E402
 from sikpa_tb import BenchError  # noqa: E402
-from wake import TOP_NODES, crossing  # noqa: E402
+from wake import crossing  # noqa: E402
 
 SLEEP_AT_S = 161e-9
 TERMINATIONS = "rp1 rfin 0 50\nrp2 rfout 0 50"
@@ -54,9 +54,7 @@ def main():
     try:
         settings = sikpa_tb.environment()
         folder = Path(settings["dir"])
-        netlist = Path(settings["netlist"]).read_text()
-        cells = [(sikpa_tb.ROOT / "cells" / name).read_text() for name in ("sikpa.sp", "sikpa_core.sp")]
-        probes = sikpa_tb.hbt_probes([netlist, *cells], nodes=TOP_NODES)
+        probes = sikpa_tb.amplifier_probes(settings)
         vddl = float(settings["vddl"])
         figures = {}
         for name in CASES:

@@ -11,7 +11,6 @@ import sikpa_tb  # noqa: E402
 from rfmeasure import MeasureError, settling_error  # noqa: E402
 from sikpa_tb import BenchError  # noqa: E402
 
-TOP_NODES = ["rfin", "rfout", "vcc", "vddl", "0", "iref", "cb_en", "bias_en"]
 STAGES = {"i1": "i(l.xdut.le1)", "i2": "i(l.xdut.le3)"}
 BASES = {"vcb1": "v(xdut.vcb1)", "vcb2": "v(xdut.xcore.vcb2)"}
 SHIFTERS = [f"v(xdut.xcore.{node})" for node in ("con", "coff", "bon", "boff")]
@@ -96,9 +95,7 @@ def main():
     try:
         settings = sikpa_tb.environment()
         folder = Path(settings["dir"])
-        netlist = Path(settings["netlist"]).read_text()
-        cells = [(sikpa_tb.ROOT / "cells" / name).read_text() for name in ("sikpa.sp", "sikpa_core.sp")]
-        probes = sikpa_tb.hbt_probes([netlist, *cells], nodes=TOP_NODES)
+        probes = sikpa_tb.amplifier_probes(settings)
         settled = awake_point(settings, folder)
         log, data = transient(settings, folder, probes)
         result = figures(settings, settled, data, log, probes)

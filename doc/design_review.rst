@@ -32,7 +32,8 @@ the test or run that now covers it. Figures for each run are in the README's tab
      - vce_conducting missed at every corner
      - Each middle node is precharged from a one-Vbe node of the diode stack through tens of kohm
        of rppd from the moment cb_en rises.
-     - wake (vce_conducting) at every corner, every HBT scanned.
+     - wake (vce_conducting) at every corner, every HBT scanned; the planted fault no_precharge
+       must fail vce_conducting (it reaches 1.71 V at fast).
    * - R3
      - bias_en rose with the cascode base still up to 0.2 V low, so the upper device started its
        current at up to 1.65 V.
@@ -61,7 +62,9 @@ the test or run that now covers it. Figures for each run are in the README's tab
      - The wake run holds RST_N low three cycles and the macro asleep 30 ns before EN, and records
        the start state.
      - own rows wake_start_current, wake_start_vcb, wake_start_shifters and wake_start_op at every
-       corner.
+       corner. The checks trip on a waveform with a head start (unit test), but a simulated copy
+       started with RST_N high and EN at once trips none of them, since this design's power-down
+       operating point is clean; that test stays as a listed miss.
    * - R7
      - The sequencer's flops clocked while asleep draw about 17 uA, far over the 5 uA limit, and a
        power-down bench without the logic would not see it.
@@ -82,7 +85,8 @@ the test or run that now covers it. Figures for each run are in the README's tab
      - Each upper base has a small cap_rfcmim at the device behind a few ohm of rsil, and the cmim
        bypass sits behind a feed resistor. Every RF-path MIM is simulated as cap_rfcmim, and the
        emitter returns are explicit inductors outside the core.
-     - sparam (mu) at every corner; the planted fault no_base_bypass must fail mu.
+     - sparam (mu and S21) and ring at every corner. In a scratch copy without the at-device plates
+       S21 fell to 9.9 dB at slow while mu stayed at 1.08, so the plates are held by the S21 row.
    * - R10
      - A carrier from the end of the wake to 200 ns costs as much as 37 compression runs.
      - CI over its time aim
@@ -97,20 +101,24 @@ the test or run that now covers it. Figures for each run are in the README's tab
      - An npn beta helper holds each mirror reference about two Vbe up, so a conducting HBT sits
        above 1.5 V, and at slow_cold the PMOS copy has no headroom left.
      - vce_conducting and bias missed
-     - Fixed: no beta helper. Each reference is diode-connected and the copy ratio allows for the
-       base currents.
+     - Shown by a one-block ngspice run of a reference with a helper (a scratch deck, not kept): its
+       collector sat at 1.57 V at tt and 1.67 V at slow_cold, and the PMOS copy, out of headroom,
+       gave 0.24 and 0.17 mA instead of 0.8 mA. Fixed: no beta helper. Each reference is
+       diode-connected and the copy ratio allows for the base currents.
      - bias rows at every corner; wake and sleep scan the reference devices too.
    * - S2
      - The mu row cannot see a mode that grows between the stages, since S12 is small and mu falls
        to about 1/abs(S22).
      - oscillation unseen
-     - Fixed: an awake transient with current kicks at the interstage and both middle nodes, with
+     - A gap in the plan's benches rather than in this circuit, whose kicked ringing dies to under
+       1% of its early size within 4 ns at every corner. Fixed: an awake transient with current kicks at the interstage and both middle nodes, with
        steps under 1 ps, must show the ringing die away.
      - ring bench, own row ringing at every corner.
    * - S3
      - The wake bench took its settled value over 190 to 200 ns, only about 134 ns after EN, so
        slow settling read as met.
      - wake rows read as met when not
-     - Fixed: the settled currents and VCB come from an awake operating point of the same circuit
+     - A gap in the plan's benches; this circuit settles within 1.6% by 100 ns after EN either way.
+       Fixed: the settled currents and VCB come from an awake operating point of the same circuit
        at the same corner.
      - wake at every corner.

@@ -207,11 +207,8 @@ class WakeFigures(unittest.TestCase):
 class WakeCopyWithoutReset(unittest.TestCase):
     """The design review asks that a wake run started with RST_N high and EN at once trip the start checks."""
 
-    # The power-down operating point of this design is unambiguous (no half-switched shifter and no
-    # transient fallback at any corner), so such a copy starts as cleanly as the real run and trips
-    # nothing. The case stays as a listed miss; see signoff/pending.
-    @unittest.expectedFailure
-    def test_copy_trips_at_slow_cold(self):
+    @classmethod
+    def setUpClass(cls):
         pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
         models = pdk / "libs.tech" / "ngspice" / "models"
         with tempfile.TemporaryDirectory() as folder:
@@ -227,14 +224,26 @@ class WakeCopyWithoutReset(unittest.TestCase):
             environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
                                         "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_DIR": str(folder),
                                         "SIGNOFF_CORNER": "slow_cold", "SIGNOFF_VDD": "1.9", "SIGNOFF_VDDL": "1.08"}
-            copy = ("import sys, wake\nwake.STIMULUS = '''vrst rst_src 0 dc {vddl}\nven en_src 0 pwl(0 0 0.1n 0 0.2n {vddl})\n"
-                    "rp1 rfin 0 50\nrp2 rfout 0 50'''\nsys.exit(wake.main())\n")
+            copy = ("import sys, wake\nwake.STIMULUS = \'\'\'vrst rst_src 0 dc {vddl}\nven en_src 0 pwl(0 0 0.1n 0 0.2n {vddl})\n"
+                    "rp1 rfin 0 50\nrp2 rfout 0 50\'\'\'\nsys.exit(wake.main())\n")
             done = subprocess.run([sys.executable, "-c", copy], cwd=ROOT / "benches", capture_output=True, text=True, env=environment)
-        self.assertEqual(done.returncode, 0, done.stderr)
-        values = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
-        tripped = float(values["start_stage_ua"]) > 1 or float(values["start_vcb_mv"]) > 10 \
-            or float(values["start_shifter_pct"]) > 10 or float(values["op_fallback"]) > 0
+        # A copy that can't run is an error here, never one of the expected failures below.
+        if done.returncode != 0:
+            raise RuntimeError(f"the wake copy did not run: {done.stderr.strip()[-400:]}")
+        cls.values = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+
+    # The power-down operating point of this design is unambiguous (no half-switched shifter and no
+    # transient fallback at any corner), so such a copy starts as cleanly as the real run and trips
+    # nothing. The case stays as a listed miss; see signoff/pending.
+    @unittest.expectedFailure
+    def test_copy_trips_at_slow_cold(self):
+        values = self.values
+        tripped = values["start_stage_ua"] > 1 or values["start_vcb_mv"] > 10 or values["start_shifter_pct"] > 10 or values["op_fallback"] > 0
         self.assertTrue(tripped, "the copy started as cleanly as the real wake run")
+
+    def test_copy_woke(self):
+        self.assertLess(self.values["vce_on_max_v"], 1.5)
+        self.assertLess(self.values["i2_err_pct"], 5)
 
 
 if __name__ == "__main__":
