@@ -4,7 +4,10 @@ Design review
 The plan of sikpa was reviewed before any design work, by reviewers who had no part in it and were
 given only the requirements and the plan. A second reading of the plan later raised three more cases
 (S1 to S3). Each line below gives the failing case, how bad it was, what the design does about it, and
-the test or run that now covers it. Figures for each run are in the README's table of results.
+the test or run that now covers it. The failing cases are the reviewers' own, worked by hand from the
+model cards, and their figures are theirs. Figures of this design come from the schematic, either from
+the full sign-off run (`signoff run signoff/sikpa.toml`, whose table is in the README) or, where a
+line says so, from a scratch copy of the project that is not kept.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +36,7 @@ the test or run that now covers it. Figures for each run are in the README's tab
      - Each middle node is precharged from a one-Vbe node of the diode stack through tens of kohm
        of rppd from the moment cb_en rises.
      - wake (vce_conducting) at every corner, every HBT scanned; the planted fault no_precharge
-       must fail vce_conducting (it reaches 1.71 V at fast).
+       must fail vce_conducting (it reaches 1.71 V at fast in the fault's copy, wake bench).
    * - R3
      - bias_en rose with the cascode base still up to 0.2 V low, so the upper device started its
        current at up to 1.65 V.
@@ -86,7 +89,8 @@ the test or run that now covers it. Figures for each run are in the README's tab
        bypass sits behind a feed resistor. Every RF-path MIM is simulated as cap_rfcmim, and the
        emitter returns are explicit inductors outside the core.
      - sparam (mu and S21) and ring at every corner. In a scratch copy without the at-device plates
-       S21 fell to 9.9 dB at slow while mu stayed at 1.08, so the plates are held by the S21 row.
+       (sparam bench, every corner) S21 fell to 9.9 dB at slow while mu stayed at 1.08, so the plates
+       are held by the S21 row.
    * - R10
      - A carrier from the end of the wake to 200 ns costs as much as 37 compression runs.
      - CI over its time aim
@@ -111,14 +115,16 @@ the test or run that now covers it. Figures for each run are in the README's tab
        to about 1/abs(S22).
      - oscillation unseen
      - A gap in the plan's benches rather than in this circuit, whose kicked ringing dies to under
-       1% of its early size within 4 ns at every corner. Fixed: an awake transient with current kicks at the interstage and both middle nodes, with
-       steps under 1 ps, must show the ringing die away.
+       1% of its early size within 4 ns at every corner (full run). Fixed: an awake transient with
+       current kicks at the interstage and both middle nodes, with steps under 1 ps, must show the
+       ringing die away.
      - ring bench, own row ringing at every corner.
    * - S3
      - The wake bench took its settled value over 190 to 200 ns, only about 134 ns after EN, so
        slow settling read as met.
      - wake rows read as met when not
-     - A gap in the plan's benches; this circuit settles within 1.6% by 100 ns after EN either way.
+     - A gap in the plan's benches; this circuit settles within 1.6% by 100 ns after EN either way
+       (full run).
        Fixed: the settled currents and VCB come from an awake operating point of the same circuit
        at the same corner.
      - wake at every corner.
