@@ -24,24 +24,17 @@ ven en_src 0 pwl(0 0 61n 0 61.1n {vddl})
 rp1 rfin 0 50
 rp2 rfout 0 50"""
 
-AWAKE = """rp1 rfin 0 50
-rp2 rfout 0 50
-.control
-op
-print {names}
-.endc"""
-
-
 def awake_point(settings, folder):
-    names = {name: f"op_{name}" for name in (*STAGES, *BASES)}
-    lines = [f"let {names[name]} = {vector}" for name, vector in (*STAGES.items(), *BASES.items())]
-    body = AWAKE.replace("op\n", "op\n" + "\n".join(lines) + "\n").replace("{names}", " ".join(names.values()))
+    vectors = {**STAGES, **BASES}
+    body = ["rp1 rfin 0 50", "rp2 rfout 0 50", ".control", "op",
+            *(f"let op_{name} = {vector}" for name, vector in vectors.items()),
+            "print " + " ".join(f"op_{name}" for name in vectors), ".endc"]
     log = sikpa_tb.run(folder, "wake_op", sikpa_tb.deck("wake: awake operating point", settings,
-                                                         sikpa_tb.fixture("awake.inc", folder), body))
+                                                         sikpa_tb.fixture("awake.inc", folder), *body))
     if "Transient op finished" in log:
         raise BenchError("the awake operating point converged only by ngspice's transient fallback")
-    values = sikpa_tb.printed(log, names.values())
-    return {name: values[names[name]] for name in names}
+    values = sikpa_tb.printed(log, [f"op_{name}" for name in vectors])
+    return {name: values[f"op_{name}"] for name in vectors}
 
 
 def transient(settings, folder, probes):
