@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build lines seq typical test unit signoff twotone-sweep clean
+.PHONY: all build lines seq typical test unit signoff twotone-sweep crossings clean
 
 all: build typical
 
@@ -44,6 +44,22 @@ signoff: build
 # The longer two-tone sweep; its record is committed, failed runs too.
 twotone-sweep: build
 	$(PYTHON) benches/twotone_sweep.py doc/records/twotone_sweep.md
+
+# Crossings of the specification's ranges, outside CI: each corner of benches/crossings.toml runs
+# the benches below; its record is committed, misses and failed runs too. Run with -j4.
+CROSSINGS := slow_cold_2v1 fast_hot_1v9 ss_bcs ff_wcs
+CROSSING_BENCHES := sparam bias standoff ring dcpower pdown wake sleep system compress
+
+crossings: build
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	cat signoff/sikpa.toml benches/crossings.toml > build/crossings/crossings.toml
+	$(MAKE) $(CROSSINGS:%=build/crossings/%.log)
+	benches/crossings_record.sh $(CROSSINGS) > doc/records/crossings.md
+
+build/crossings/%.log:
+	-signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 2 \
+		--out build/crossings/$* > $@ 2>&1; echo "exit status $$?" >> $@
 
 clean:
 	rm -rf build
