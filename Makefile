@@ -3,11 +3,11 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build lines seq typical test unit signoff twotone-sweep crossings clean
+.PHONY: all build lines seq typical test unit signoff twotone-sweep driver-sweep crossings layout layout-png clean
 
 all: build typical
 
-build: lines seq
+build: lines seq layout
 
 lines: build/cells/lines.sp
 
@@ -45,6 +45,11 @@ signoff: build
 twotone-sweep: build
 	$(PYTHON) benches/twotone_sweep.py doc/records/twotone_sweep.md
 
+# Driver-only drive sweep at slow into the real interstage, kept as a record beside compress.
+# Failed runs are recorded too.
+driver-sweep: build
+	$(PYTHON) benches/driver_sweep.py record doc/records/driver_sweep.md
+
 # Crossings of the specification's ranges, outside CI: each corner of benches/crossings.toml runs
 # the benches below; its record is committed, misses and failed runs too. Run with -j4.
 CROSSINGS := slow_cold_2v1 fast_hot_1v9 ss_bcs ff_wcs
@@ -60,6 +65,17 @@ crossings: build
 build/crossings/%.log:
 	-signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 2 \
 		--out build/crossings/$* > $@ 2>&1; echo "exit status $$?" >> $@
+
+# drawn core: one GDS a leaf block and the top cell, from the kit's PCells
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout:
+	klayout -zz -r layout/core.py
+
+# doc/layout_core.png is drawn from build/layout/sikpa_core.gds
+layout-png: layout
+	klayout -zz -r layout/picture.py
 
 clean:
 	rm -rf build

@@ -13,6 +13,8 @@ template holds the circuit and no analysis, and must contain
 
 with the amplifier from rfin to rfout (the resistor names are free). amp is the EMF amplitude in
 volts behind 50 ohm. Options such as .option method=gear may go in the template too.
+
+Each ngspice run gets a sub-folder of SIGNOFF_DIR named after it, and up to four transients run at once.
 """
 
 import argparse
@@ -21,6 +23,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -39,11 +42,16 @@ MAX_STEP_S = 0.2e-12
 TARGET_DBM = 6.0
 COMPRESSION_DB = 1.0
 TOLERANCE_DB = 0.05
-RUNS_TARGET = 5
-RUNS_COMPRESSION = 4
 MAX_PIN_DBM = 10.0
 LARGEST_STEP_DB = 6.0
 SLOPE_SPAN_DB = 0.3
+
+# The first round brackets both goals from the small-signal guess of the 6 dBm drive; every later
+# round tries one or two drives for each goal still open.
+FIRST_STEPS_DB = (0.0, 1.2, 2.6, 4.0)
+ROUNDS = 4
+MOST_JOBS = 4
+SECOND_APART_DB = 0.01
 
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                     r"no such command|is not a valid .* line, ignored|^\s*undefined parameter|unable to open|"
@@ -115,61 +123,122 @@ def _next_drive(tried, ceiling):
     return min(x + step, ceiling)
 
 
-def search(measure, error, done, start, known, runs, ceiling, goal):
-    """The first drive that is done, from at most runs calls of measure(pin_dbm)."""
-    for point in known:
-        if done(point):
-            return point
-    tried = [(point.pin_dbm, error(point)) for point in known]
-    drive = min(start, ceiling) if not tried else _next_drive(tried, ceiling)
-    closest, unreachable = None, f"{goal} is not reached at the largest allowed drive, {ceiling:g} dBm available"
-    for _ in range(runs):
-        if drive is None:
-            raise SearchError(unreachable)
-        point = measure(drive)
-        if done(point):
-            return point
-        tried.append((point.pin_dbm, error(point)))
-        if closest is None or abs(tried[-1][1]) < abs(error(closest)):
-            closest = point
-        drive = _next_drive(tried, ceiling)
-    if drive is None:
-        raise SearchError(unreachable)
-    raise SearchError(f"{goal} is not found within {TOLERANCE_DB} dB in {runs} runs (closest: {closest.pout_dbm:.3f} dBm out "
-                      f"at {closest.pin_dbm:.3f} dBm in)")
+def _second_drive(tried, first):
+    """A second guess from the three runs nearest the goal, by inverse quadratic interpolation, or None.
+
+    It is run beside the bracketing guess, so that a round whose bracket is lopsided still ends near the goal.
+    """
+    below = [x for x, e in tried if e < 0]
+    above = [x for x, e in tried if e > 0]
+    if not below or not above:
+        return None
+    low, high = max(below), min(above)
+    nearest = sorted(tried, key=lambda pair: (abs(pair[1]), pair[0]))[:3]
+    if len(nearest) < 3 or len({e for _, e in nearest}) < 3:
+        return None
+    guess = 0.0
+    for k, (x, e) in enumerate(nearest):
+        term = x
+        for j, (_, other) in enumerate(nearest):
+            if j != k:
+                term *= (0 - other) / (e - other)
+        guess += term
+    if not low < guess < high or abs(guess - first) < SECOND_APART_DB:
+        return None
+    return guess
 
 
-def compression(measure, s21_db, ceiling=MAX_PIN_DBM):
-    """Figures of the two searches. measure(pin_dbm) simulates one drive and returns a Drive."""
-    points = []
+@dataclass
+class Goal:
+    name: str
+    error: object
+    done: object
 
-    def logged(pin_dbm):
-        point = measure(pin_dbm)
-        points.append(point)
-        return point
+
+def first_drives(s21_db, ceiling):
+    """Drives of the first round in dBm, in increasing order."""
+    start = TARGET_DBM - s21_db
+    return sorted({round(min(start + step, ceiling), 9) for step in FIRST_STEPS_DB})
+
+
+def best(goal, points):
+    """The point nearest the goal among those that meet it, the lower drive on a tie."""
+    hits = [point for point in points if goal.done(point)]
+    return min(hits, key=lambda point: (abs(goal.error(point)), point.pin_dbm)) if hits else None
+
+
+def compression(measure_all, s21_db, ceiling=MAX_PIN_DBM):
+    """Figures of both searches. measure_all(drives) simulates a list of drives in dBm and returns a Drive for each, in
+    the same order."""
 
     def drop(point):
         return s21_db - point.gain_db
 
-    target = search(logged, lambda p: p.pout_dbm - TARGET_DBM, lambda p: abs(p.pout_dbm - TARGET_DBM) <= TOLERANCE_DB,
-                    TARGET_DBM - s21_db, [], RUNS_TARGET, ceiling, f"{TARGET_DBM:g} dBm output")
     # Stepped on the drop in dB, which grows nearly as the input power in watts below compression.
-    compressed = search(logged, lambda p: 10 * math.log10(max(drop(p), 1e-3) / COMPRESSION_DB),
-                        lambda p: abs(drop(p) - COMPRESSION_DB) <= TOLERANCE_DB,
-                        None, list(points), RUNS_COMPRESSION, ceiling, f"a gain {COMPRESSION_DB:g} dB below S21")
+    goals = [Goal(f"{TARGET_DBM:g} dBm output", lambda p: p.pout_dbm - TARGET_DBM,
+                  lambda p: abs(p.pout_dbm - TARGET_DBM) <= TOLERANCE_DB),
+             Goal(f"a gain {COMPRESSION_DB:g} dB below S21", lambda p: 10 * math.log10(max(drop(p), 1e-3) / COMPRESSION_DB),
+                  lambda p: abs(drop(p) - COMPRESSION_DB) <= TOLERANCE_DB)]
 
+    points = list(measure_all(first_drives(s21_db, ceiling)))
+    found = {}
+    for round_number in range(ROUNDS + 1):
+        for goal in goals:
+            if goal.name not in found and (point := best(goal, points)):
+                found[goal.name] = point
+        open_goals = [goal for goal in goals if goal.name not in found]
+        if not open_goals:
+            break
+        if round_number == ROUNDS:
+            goal = open_goals[0]
+            closest = min(points, key=lambda point: (abs(goal.error(point)), point.pin_dbm))
+            raise SearchError(f"{goal.name} is not found within {TOLERANCE_DB} dB in {len(points)} runs (closest: "
+                              f"{closest.pout_dbm:.3f} dBm out at {closest.pin_dbm:.3f} dBm in)")
+        drives = set()
+        for goal in open_goals:
+            tried = sorted((point.pin_dbm, goal.error(point)) for point in points)
+            drive = _next_drive(tried, ceiling)
+            if drive is None:
+                raise SearchError(f"{goal.name} is not reached at the largest allowed drive, {ceiling:g} dBm available")
+            drives.add(round(drive, 9))
+            if (second := _second_drive(tried, drive)) is not None:
+                drives.add(round(second, 9))
+        points += measure_all(sorted(drives))
+
+    target, compressed = (found[goal.name] for goal in goals)
     if not target.pdc_w > 0:
         raise SearchError(f"the supplies deliver {target.pdc_w:.4g} W at the {TARGET_DBM:g} dBm point, so PAE has no meaning")
     pae = 100 * (10 ** (target.pout_dbm / 10) - 10 ** (target.pin_dbm / 10)) * 1e-3 / target.pdc_w
-    figures = {"gain_drop_6dbm_db": drop(target), "pae_6dbm_pct": pae, "op1db_dbm": compressed.pout_dbm}
+    figures = {"gain_drop_6dbm_db": drop(target), "pae_6dbm_pct": pae, "op1db_dbm": compressed_output(points, drop, compressed)}
     return figures, points
+
+
+def compressed_output(points, drop, hit):
+    """Output power at exactly 1 dB of drop, read between the nearest runs either side of it.
+
+    Near 1 dB the drop rises only about 0.3 dB per dB of output, so the hit alone can leave the output
+    power 0.2 dB off. The hit must be one of the two runs read between.
+    """
+    below = [point for point in points if drop(point) < COMPRESSION_DB]
+    above = [point for point in points if drop(point) >= COMPRESSION_DB]
+    if not below or not above:
+        return hit.pout_dbm
+    low = max(below, key=lambda point: point.pin_dbm)
+    high = min(above, key=lambda point: point.pin_dbm)
+    if not low.pin_dbm < high.pin_dbm or hit not in (low, high):
+        return hit.pout_dbm
+    weight = (COMPRESSION_DB - drop(low)) / (drop(high) - drop(low))
+    return low.pout_dbm + weight * (high.pout_dbm - low.pout_dbm)
 
 
 # ngspice decks
 
 class Bench:
-    def __init__(self, template, header, netlist, folder, corner=""):
+    prefix = "compress"
+
+    def __init__(self, template, header, netlist, folder, corner="", jobs=MOST_JOBS):
         self.header, self.netlist, self.folder, self.corner = Path(header), Path(netlist), Path(folder), corner
+        self.jobs = jobs
         self.runs = 0
         try:
             self.circuit = Path(template).read_text()
@@ -203,18 +272,22 @@ class Bench:
 
     def _deck(self, name, amp, control):
         circuit = re.sub(r"(?im)^(\s*\.param\b.*?\bamp\s*=\s*)(\S+)", lambda match: f"{match[1]}{amp:.9g}", self.circuit)
-        title = f"* compress {name}" + (f" at {self.corner}" if self.corner else "")
+        title = f"* {self.prefix} {name}" + (f" at {self.corner}" if self.corner else "")
         return "\n".join([title, f'.include "{self.header}"', f'.include "{self.netlist}"',
                           circuit, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                           *control, ".endc", ".end", ""])
 
     def _run(self, name, deck, data, scale):
-        (self.folder / f"{name}.sp").write_text(deck)
-        (self.folder / data).unlink(missing_ok=True)
-        log = self.folder / f"{name}.log"
+        """Runs one deck in its own sub-folder, emptied of an earlier run's files first."""
+        folder = self.folder / name
+        folder.mkdir(exist_ok=True)
+        for old in (f"{name}.sp", f"{name}.log", data):
+            (folder / old).unlink(missing_ok=True)
+        (folder / f"{name}.sp").write_text(deck)
+        log = folder / f"{name}.log"
         try:
             with open(log, "w") as stream:
-                done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=stream, stderr=subprocess.STDOUT)
+                done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
         except FileNotFoundError:
             raise SimulationError("ngspice is not on the PATH") from None
         text = log.read_text(errors="replace")
@@ -222,35 +295,29 @@ class Bench:
             raise SimulationError(f"{name}: ngspice reported '{found[0].strip()}'; see {log}")
         if done.returncode != 0:
             raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {log}")
-        if "Transient op finished" in text:
-            print(f"note: {name}: the operating point converged only by ngspice's transient fallback", file=sys.stderr)
+        notes = [f"note: {name}: the operating point converged only by ngspice's transient fallback"] \
+            if "Transient op finished" in text else []
         try:
-            return rfmeasure.read_wrdata(self.folder / data, scale=scale)
+            return rfmeasure.read_wrdata(folder / data, scale=scale), notes
         except MeasureError as error:
             raise SimulationError(f"{name}: {error}") from None
 
     def small_signal_db(self):
-        data = self._run("compress_ac", self._deck("ac", 0, ["ac lin 1 60g 60g", "wrdata compress_ac.dat v(rfout)"]),
-                         "compress_ac.dat", "frequency")
+        name = f"{self.prefix}_ac"
+        data, notes = self._run(name, self._deck("ac", 0, ["ac lin 1 60g 60g", f"wrdata {name}.dat v(rfout)"]), f"{name}.dat",
+                                "frequency")
+        for note in notes:
+            print(note, file=sys.stderr)
         if "v(rfout)" not in data:
-            raise SimulationError("compress_ac: v(rfout) is missing from the output")
+            raise SimulationError(f"{name}: v(rfout) is missing from the output")
         return 20 * math.log10(2 * abs(data["v(rfout)"][0]))
 
-    def measure(self, pin_dbm):
-        self.runs += 1
-        name, amp = f"compress_tran{self.runs}", amplitude(pin_dbm)
+    def vectors(self):
         nodes = [f"v({node.lower()})" for ends in self.supplies.values() for node in ends if not grounded(node)]
-        vectors = ["v(rfout)", "i(vvcc)", "i(vvddl)", *dict.fromkeys(nodes)]
-        control = [f"save {' '.join(vectors)}", f"tran {MAX_STEP_S:g} {STOP_S:g} {SAVED_FROM_S:g} {MAX_STEP_S:g}",
-                   f"wrdata {name}.dat {' '.join(vectors)}"]
-        data = self._run(name, self._deck(f"tran {self.runs}, amp {amp:.6g} V", amp, control), f"{name}.dat", "time")
-        missing = [vector for vector in vectors if vector not in data]
-        if missing:
-            raise SimulationError(f"{name}: {', '.join(missing)} missing from the output")
-        time = data["time"]
-        if time[-1] < STOP_S * (1 - 1e-6):
-            raise SimulationError(f"{name}: the transient ended at {time[-1]:.4g} s, before {STOP_S:g} s")
+        return ["v(rfout)", "i(vvcc)", "i(vvddl)", *dict.fromkeys(nodes)]
 
+    def reading(self, name, pin_dbm, amp, data):
+        time = data["time"]
         power = 0.0
         for source, ends in self.supplies.items():
             plus, minus = (0.0 if grounded(node) else data[f"v({node.lower()})"] for node in ends)
@@ -260,16 +327,48 @@ class Bench:
             pdc = rfmeasure.mean(time, power, *WINDOW_S)
         except MeasureError as error:
             raise SimulationError(f"{name}: {error}") from None
-        point = Drive(amp, pin_dbm, pout, pdc)
-        print(f"run {self.runs}: amp {amp:.5g} V, pin {pin_dbm:.3f} dBm, pout {pout:.3f} dBm, gain {point.gain_db:.3f} dB, "
-              f"pdc {pdc * 1e3:.3f} mW", file=sys.stderr)
-        return point
+        return Drive(amp, pin_dbm, pout, pdc)
+
+    def describe(self, point):
+        return (f"amp {point.amp:.5g} V, pin {point.pin_dbm:.3f} dBm, pout {point.pout_dbm:.3f} dBm, gain {point.gain_db:.3f} dB, "
+                f"pdc {point.pdc_w * 1e3:.3f} mW")
+
+    def _transient(self, number, pin_dbm):
+        name, amp = f"{self.prefix}_tran{number}", amplitude(pin_dbm)
+        vectors = self.vectors()
+        control = [f"save {' '.join(vectors)}", f"tran {MAX_STEP_S:g} {STOP_S:g} {SAVED_FROM_S:g} {MAX_STEP_S:g}",
+                   f"wrdata {name}.dat {' '.join(vectors)}"]
+        data, notes = self._run(name, self._deck(f"tran {number}, amp {amp:.6g} V", amp, control), f"{name}.dat", "time")
+        missing = [vector for vector in vectors if vector not in data]
+        if missing:
+            raise SimulationError(f"{name}: {', '.join(missing)} missing from the output")
+        if data["time"][-1] < STOP_S * (1 - 1e-6):
+            raise SimulationError(f"{name}: the transient ended at {data['time'][-1]:.4g} s, before {STOP_S:g} s")
+        return self.reading(name, pin_dbm, amp, data), notes
+
+    def measure_all(self, drives):
+        """One Drive for each drive in dBm, in the given order, simulated up to jobs at a time."""
+        numbers = range(self.runs + 1, self.runs + 1 + len(drives))
+        self.runs += len(drives)
+        with ThreadPoolExecutor(max_workers=max(1, min(self.jobs, len(drives)))) as pool:
+            futures = [pool.submit(self._transient, number, drive) for number, drive in zip(numbers, drives)]
+        # Results and failures are reported in drive order, whatever order the runs finished in.
+        points = []
+        for number, future in zip(numbers, futures):
+            point, notes = future.result()
+            for note in notes:
+                print(note, file=sys.stderr)
+            print(f"run {number}: {self.describe(point)}", file=sys.stderr)
+            points.append(point)
+        return points
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Compression figures at 60 GHz from a circuit template.")
     parser.add_argument("template", help="SPICE circuit following the contract in this script's header")
     parser.add_argument("--max-pin-dbm", type=float, default=MAX_PIN_DBM, help="largest available input power tried")
+    parser.add_argument("--jobs", type=int, default=MOST_JOBS, choices=range(1, MOST_JOBS + 1),
+                        help="ngspice runs at once, each in its own sub-folder")
     arguments = parser.parse_args(argv)
 
     settings = {}
@@ -288,10 +387,10 @@ def main(argv=None):
 
     try:
         bench = Bench(arguments.template, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], settings["SIGNOFF_DIR"],
-                      os.environ.get("SIGNOFF_CORNER", ""))
+                      os.environ.get("SIGNOFF_CORNER", ""), arguments.jobs)
         s21_db = bench.small_signal_db()
         print(f"small-signal S21 at 60 GHz: {s21_db:.3f} dB", file=sys.stderr)
-        figures, _ = compression(bench.measure, s21_db, arguments.max_pin_dbm)
+        figures, _ = compression(bench.measure_all, s21_db, arguments.max_pin_dbm)
     except (TemplateError, SimulationError, SearchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

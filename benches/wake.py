@@ -17,6 +17,8 @@ SHIFTERS = [f"v(xdut.xcore.{node})" for node in ("con", "coff", "bon", "boff")]
 EN_AT_S = 61e-9
 STOP_S = 200e-9
 SETTLED_AFTER_S = 100e-9
+CURRENT_BAND = 0.05
+BASE_BAND_V = 20e-3
 
 # RST_N low for three cycles, asleep 30 ns more, EN 1 ns after the 60 ns clock edge
 STIMULUS = """vrst rst_src 0 pwl(0 0 25n 0 25.1n {vddl})
@@ -54,6 +56,25 @@ def crossing(time, signal, level):
     return time[index - 1] + (level - signal[index - 1]) / (signal[index] - signal[index - 1]) * (time[index] - time[index - 1])
 
 
+def settle_time(time, signal, reference, band, start):
+    """Time from start until the signal stays within reference +- band, or None if it ends outside."""
+    time, signal = numpy.asarray(time, dtype=float), numpy.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 2 or not numpy.all(numpy.isfinite(signal)):
+        raise BenchError("the settling record is too short, uneven or holds a value that is not a number")
+    if not time[0] <= start < time[-1]:
+        raise BenchError(f"the settling window starts at {start:.4g} s, outside the record")
+    outside = numpy.nonzero((abs(signal - reference) > band) & (time >= start))[0]
+    if not len(outside):
+        return 0.0
+    index = outside[-1]
+    if index == len(time) - 1:
+        return None
+    # last entry into the band, interpolated between the samples either side of it
+    edge = reference + numpy.sign(signal[index] - reference) * band
+    share = (edge - signal[index]) / (signal[index + 1] - signal[index])
+    return float(time[index] + share * (time[index + 1] - time[index]) - start)
+
+
 def figures(settings, settled, data, log, probes):
     time, vddl, vcc = data["time"], float(settings["vddl"]), float(settings["vdd"])
     t_en = crossing(time, data["v(en)"], vddl / 2)
@@ -78,6 +99,14 @@ def figures(settings, settled, data, log, probes):
     result["start_vcb_mv"] = 1e3 * max(numpy.max(abs(data[vector][before])) for vector in BASES.values())
     result["start_shifter_pct"] = 100 * max(numpy.max(numpy.minimum(abs(data[vector][before]), abs(vcc - data[vector][before]))) / vcc
                                             for vector in SHIFTERS)
+    settles = {name: settle_time(time, data[vector], settled[name], CURRENT_BAND * abs(settled[name]), t_en) for name, vector in STAGES.items()}
+    bases = [settle_time(time, data[vector], settled[name], BASE_BAND_V, t_en) for name, vector in BASES.items()]
+    settles["vcb"] = None if None in bases else max(bases)
+    for name, value in settles.items():
+        if value is None:
+            print(f"note: {name} is still outside its band at the end of the run, so {name}_settle_ns is not printed", file=sys.stderr)
+        else:
+            result[f"{name}_settle_ns"] = 1e9 * value
     result["op_fallback"] = float("Transient op finished" in log)
     result["cb_en_ns"] = (crossing(time, data["v(cb_en)"], vddl / 2) - t_en) * 1e9
     result["bias_en_ns"] = (t_bias - t_en) * 1e9

@@ -58,7 +58,10 @@ xmn_boost1 boost_top1 boost vcb1 vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as
 xr_bypass1 vcb1 bypass1 vss rppd w=2u l=3u b=0 ; 420 ohm feed, the zero that keeps the shunt loop stable
 xc_bypass1 bypass1 vss cap_cmim w=35u l=35u ; 1.8 pF
 xmn_base_off1 vcb1 pulldown_gate vss vss sg13_hv_nmos w=8u l=0.45u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; under 400 ohm asleep
-xr_precharge1 vbe mid1 vss rppd w=1u l=57u b=0 ; 15 k
+* The resistor alone lets the cascode base outrun the middle node at wake (ff, 1.9 V, 85 C), so a
+* follower on the boost line lifts the middle node to about VCC - 1 V as the base starts to rise.
+xr_precharge1 vbe mid1 vss rppd w=1u l=57u b=0 ; 15 k, holds the middle node while the bases fall
+xmn_precharge1 vcc boost mid1 vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; off once bias_en rises
 
 * Output stage cascode base
 xmp_follower2 shunt_gate2 follower_gate vcb2 vcc sg13_hv_pmos w=40u l=0.5u ng=2 ad=7.6p as=13.6p pd=40.76u ps=81.36u ; 100 uA
@@ -74,12 +77,6 @@ xmn_boost2 boost_top2 boost vcb2 vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as
 xr_bypass2 vcb2 bypass2 vss rppd w=2u l=3u b=0 ; 420 ohm feed
 xc_bypass2 bypass2 vss cap_cmim w=35u l=35u ; 1.8 pF
 xmn_base_off2 vcb2 pulldown_gate vss vss sg13_hv_nmos w=8u l=0.45u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; under 400 ohm asleep
-xr_precharge2 vbe mid2 vss rppd w=1u l=57u b=0 ; 15 k
-
-* wire load estimates
-cw_follower_gate follower_gate vss 20f
-cw_vcb1 vcb1 vss 20f
-cw_vcb2 vcb2 vss 20f
-cw_mid1 mid1 vss 5f
-cw_mid2 mid2 vss 5f
+xr_precharge2 vbe mid2 vss rppd w=1u l=57u b=0 ; 15 k, holds the middle node while the bases fall
+xmn_precharge2 vcc boost mid2 vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends cascode_bias

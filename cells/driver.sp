@@ -3,9 +3,18 @@
 
 * lower devices, common emitter
 * 10 emitters at 1.2 mA each sit near peak fT and give the driver room for 6 dBm into the interstage.
-* Two devices rather than one halve the spread of the kit's per-device area mismatch.
-xq1a mid b e vss npn13G2 Nx=5
-xq1b mid b e vss npn13G2 Nx=5
+* The kit spreads every npn13G2's area by 10 % (one sigma) whatever its Nx, so the 10 emitters are
+* ten separate devices, which cuts the stage's part of the current spread to a third of one device's.
+xq1a mid b e vss npn13G2 Nx=1
+xq1b mid b e vss npn13G2 Nx=1
+xq1c mid b e vss npn13G2 Nx=1
+xq1d mid b e vss npn13G2 Nx=1
+xq1e mid b e vss npn13G2 Nx=1
+xq1f mid b e vss npn13G2 Nx=1
+xq1g mid b e vss npn13G2 Nx=1
+xq1h mid b e vss npn13G2 Nx=1
+xq1i mid b e vss npn13G2 Nx=1
+xq1j mid b e vss npn13G2 Nx=1
 
 * upper device, common base
 xq2 c vcb mid vss npn13G2 Nx=10

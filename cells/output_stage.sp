@@ -20,9 +20,4 @@ xrgc vcb rc vss rsil w=2u l=1u
 xcga ra vss vss cap_rfcmim w=10u l=10u wfeed=5u
 xcgb rb vss vss cap_rfcmim w=10u l=10u wfeed=5u
 xcgc rc vss vss cap_rfcmim w=10u l=10u wfeed=5u
-
-* wire estimates
-cwb b vss 10f
-cwm mid vss 15f
-cwc c vss 12f
 .ends output_stage

@@ -37,10 +37,4 @@ xmn_con_a con cb_hv_n con_mid vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.3
 xmn_con_b con_mid lines_low vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp_coff coff con vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn_coff coff con vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-
-* wire load estimates
-cw_con con vss 30f
-cw_coff coff vss 30f
-cw_bon bon vss 30f
-cw_boff boff vss 30f
 .ends pd_switches

@@ -11,13 +11,16 @@ xtl_in n_in b vss tl_in
 .ends input_match
 
 * interstage, from the driver collector to the output stage base
+* The small DC block in series with the output stage's input lifts the driver's load line to about
+* 50 ohm at 60 GHz, and the short 30 ohm stub tunes out what is left. A larger block loads the
+* driver with under 20 ohm, and it then compresses first.
 * The 2 ohm feed at the stub's end takes the Q out of the stub below the band, where shorted
 * stubs alone leave the ports nearly lossless and mu barely above 1.
 .subckt interstage c b vcc vss
 xtl_stub1 c se vss tl_stub1
-xc_se se vss vss cap_rfcmim w=18.6u l=18.6u wfeed=5u
+xc_se se vss vss cap_rfcmim w=14.3u l=14.3u wfeed=5u
 xr_se se vcc vss rsil w=30u l=7.6u
-xc_is c n_is vss cap_rfcmim w=11.7u l=11.7u wfeed=5u
+xc_is c n_is vss cap_rfcmim w=8.2u l=8.2u wfeed=5u
 xtl_is n_is b vss tl_is
 .ends interstage
 

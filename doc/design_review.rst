@@ -128,3 +128,88 @@ line says so, from a scratch copy of the project that is not kept.
        Fixed: the settled currents and VCB come from an awake operating point of the same circuit
        at the same corner.
      - wake at every corner.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit, on its schematic, was reviewed again once it met every binding row at the
+four corners. The reviewers reran the project's benches from a clean clone with `signoff sim` at the
+CI corners and at crossings of the specification's ranges (extra corners in a scratch
+configuration), and read the waveforms and S-parameters. Their figures below are from that
+schematic. The figures of the fixes are from the extracted core (the four leaf blocks of
+sikpa_core from their layouts, the driver and the lines from their schematics) in the full run whose
+table is in the README, unless a line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - D1
+     - With ff devices at 1.9 V and 85 C (bcs passives), the driver's upper device conducted 1.06 uA
+       at 1.70 V collector-emitter 21.7 ns after EN. The cascode base rose faster than the 15 kohm
+       precharge lifted the middle node, and hot, the device conducts at 0.52 V base-emitter.
+     - the 1.5 V rule broken at a corner the ranges allow
+     - A small NMOS follower on the wake boost line lifts each middle node to about VCC - 1 V as the
+       cascode base starts to rise, beside the 15 kohm resistor that holds it while the bases fall.
+       The same crossing now gives 1.18 V.
+     - own row vce_conducting_hot_low (wake at the fast corner, 1.9 V, 85 C) in CI; the crossings
+       record; the planted fault no_precharge, which removes both precharges from the schematic and
+       the layout, must fail vce_conducting.
+   * - D2
+     - The driver current came within 5% of its settled value only 85 to 96 ns after EN at the CI
+       corners. bias_en comes 39 ns after EN and the driver's bias line (the reference copy line,
+       then the 7.2 kohm ballast into the base and the input's DC block) was the slow path. The
+       reviewers saw it 25% low at 100 ns with ff devices and wcs passives at 2.1 V, -20 C.
+     - wake_stage1 missed at a crossing, thin margin
+     - The reference copy line now comes up with cb_en, with half the gate area, so the references
+       are settled before bias_en, and a 10 ns wake kick shorts the top of the driver's ballast and
+       of its reference's base resistor in the same ratio. The driver current now settles 67 to
+       76 ns after EN on the extracted core (61 to 67 ns on the schematic), against 100 ns. The
+       70 ns design target is met on the schematic but not on the extracted core. The 25% case did
+       not reproduce with this project's crossing corner (ff devices with wcs passives and HBTs,
+       2.1 V, -20 C), where the first circuit already settled within 0.17%.
+     - wake at every corner prints i1_settle_ns, i2_settle_ns and vcb_settle_ns; the crossings
+       record runs it at the four crossings.
+   * - D3
+     - At tt S21 peaked at 25.9 dB at 46.5 GHz, so the 57 to 64 GHz channel sat on the skirt
+       (22.9, 21.3 and 18.6 dB at 57, 60 and 64 GHz) and abs(S22) reached -8.0 dB at 64 GHz. At slow
+       the margins were thin: S21 16.2 dB, OP1dB 6.63 dBm, gain drop 0.84 dB.
+     - thin slow-corner margin
+     - The interstage now presents the driver a load line near 50 ohm (an 8.2 um DC block and a
+       114 um stub of 30 ohm), and the matches were tuned again on the extracted core, which adds
+       about 42 fF at the output collector. Figures are in the README.
+     - sparam at every corner; compress at slow; `make driver-sweep` (record in doc/records).
+   * - D4
+     - Over 30 mismatch samples at tt (seed 7) the driver current reached 10.2% from typical,
+       beyond the own bound of 10%.
+     - bias spread under-sampled
+     - The spread is the kit's 10% area spread of every npn13G2 instance, whatever its Nx (HBT
+       mismatch alone gives nearly all of it). The driver's lower device is now ten Nx=1 devices and
+       each reference three. Over 100 samples at tt on the schematic 3 sigma is 9.1% (driver) and
+       8.6% (output stage); the same 30 samples with seed 7 give 9.3% at most.
+     - bias rows (now binding own rows) at every corner and over 8 samples in CI.
+   * - D5
+     - The README gave 2 min 35 s for a whole sign-off run, where a clean clone took 13 min 25 s,
+       compress at slow alone about 600 s of serial transients.
+     - CI time at risk
+     - The drive search now simulates its first four drives side by side, one thread each, and
+       each later round one or two drives for each open goal (compress at slow took 5 min 46 s
+       before and 3 min 56 s after, `signoff sim` on one corner). The README gives the time of the
+       whole `.ci/run` on a clean clone.
+     - .ci/run on a clean clone, timed in the README.
+   * - D6
+     - The cascode-base bias is one npn13G2 diode under a resistor string, where the specification
+       names a diode stack.
+     - conformance
+     - Kept as one diode, for headroom. At slow_cold the diode's Vbe is 0.867 V at 0.3 mA, so two
+       diodes give 1.73 V, above the whole VCB window (1.38 to 1.60 V at 1.9 V) and 0.23 V above its
+       1.50 V target, and the PMOS source that feeds the stack would keep only 0.17 V from 1.9 V,
+       under the 0.3 V it needs. One Vbe and the rhigh, rppd and rsil string set VCB to
+       1.55 V + 0.5 (VCC - 2.0 V) with a temperature trim; VCB is 1.531 V at slow_cold and 1.591 V at
+       fast (bias runs on the schematic), and the upper device stays at 1.38 V or less.
+     - own row upper_vce at every corner and over 8 samples.

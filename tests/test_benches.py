@@ -150,8 +150,8 @@ class Probes(unittest.TestCase):
 class WakeFigures(unittest.TestCase):
     SETTLED = {"i1": 12e-3, "i2": 24e-3, "vcb1": 1.55, "vcb2": 1.56}
 
-    def waveforms(self, late_error=0.0, start_current=0.0, start_vcb=0.0):
-        time = numpy.arange(0, 200.5e-9, 0.5e-9)
+    def waveforms(self, late_error=0.0, start_current=0.0, start_vcb=0.0, step=0.5e-9):
+        time = numpy.arange(0, 200e-9 + step, step)
         awake = time >= 61e-9
         data = {"time": time, "v(en)": numpy.where(awake, 1.2, 0.0), "v(cb_en)": numpy.where(time >= 80e-9, 1.2, 0.0),
                 "v(bias_en)": numpy.where(time >= 100e-9, 1.2, 0.0)}
@@ -196,6 +196,58 @@ class WakeFigures(unittest.TestCase):
         data["v(en)"] = numpy.zeros_like(data["time"])
         with self.assertRaises(BenchError):
             self.figures(data)
+
+    def approach(self, name, settle_ns, data):
+        """Exponential approach of one waveform that enters its band settle_ns after the 61 ns edge."""
+        vector = {"i1": wake.STAGES["i1"], "i2": wake.STAGES["i2"]}.get(name) or wake.BASES[name]
+        final = self.SETTLED[name]
+        band = wake.CURRENT_BAND * final if name.startswith("i") else wake.BASE_BAND_V
+        tau = settle_ns * 1e-9 / math.log(final / band)
+        time = data["time"]
+        data[vector] = numpy.where(time >= 61e-9, final * (1 - numpy.exp(-(time - 61e-9) / tau)), 0.0)
+
+    def test_settle_time_of_an_exponential(self):
+        time = numpy.arange(0, 200.05e-9, 0.1e-9)
+        signal = 12e-3 * (1 - numpy.exp(-numpy.clip(time - 60e-9, 0, None) / 10e-9))
+        settled = wake.settle_time(time, signal, 12e-3, 0.6e-3, 60e-9)
+        self.assertAlmostEqual(settled * 1e9, 10 * math.log(20), delta=0.01)
+
+    def test_settle_figures(self):
+        data = self.waveforms(step=0.1e-9)
+        for name, settle_ns in (("i1", 30), ("i2", 12), ("vcb1", 20), ("vcb2", 8)):
+            self.approach(name, settle_ns, data)
+        result = self.figures(data)
+        self.assertAlmostEqual(result["i1_settle_ns"], 30, delta=0.1)
+        self.assertAlmostEqual(result["i2_settle_ns"], 12, delta=0.1)
+        self.assertAlmostEqual(result["vcb_settle_ns"], 20, delta=0.1)
+
+    def test_settle_picks_the_later_base_in_both_orders(self):
+        for first, second in ((25, 9), (9, 25)):
+            data = self.waveforms(step=0.1e-9)
+            self.approach("vcb1", first, data)
+            self.approach("vcb2", second, data)
+            self.assertAlmostEqual(self.figures(data)["vcb_settle_ns"], 25, delta=0.1)
+
+    def test_settle_time_without_an_excursion(self):
+        time = numpy.linspace(0, 10e-9, 11)
+        self.assertEqual(wake.settle_time(time, numpy.full(11, 1.0), 1.0, 0.01, 2e-9), 0.0)
+
+    def test_unsettled_signal_prints_no_settle_figure(self):
+        time = numpy.linspace(0, 10e-9, 11)
+        self.assertIsNone(wake.settle_time(time, numpy.linspace(0, 1, 11), 2.0, 0.1, 0))
+        result = self.figures(self.waveforms(late_error=0.06))
+        self.assertNotIn("i1_settle_ns", result)
+        self.assertIn("i2_settle_ns", result)
+
+    def test_garbled_settling_records(self):
+        time = numpy.linspace(0, 10e-9, 11)
+        garbled = numpy.ones(11)
+        garbled[4] = numpy.nan
+        for signal in (garbled, numpy.ones(10), numpy.ones((11, 2))):
+            with self.assertRaises(BenchError):
+                wake.settle_time(time, signal, 1.0, 0.01, 0)
+        with self.assertRaises(BenchError):
+            wake.settle_time(time, numpy.ones(11), 1.0, 0.01, 20e-9)
 
     def test_falling_edge(self):
         time = numpy.linspace(0, 10e-9, 11)

@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 import tempfile
+import threading
+import time
 import unittest
 from pathlib import Path
 
@@ -21,6 +23,7 @@ TEMPLATE = ROOT / "tests" / "cases" / "compress_limiter.sp"
 CELLS = ROOT / "tests" / "cases" / "compress_limiter_cells.sp"
 HEADER = "* test corner\n.temp 27\n.param vdd=2.0\n.param vddl=1.2\n.option reltol=1e-4\n"
 NAMES = ("gain_drop_6dbm_db", "pae_6dbm_pct", "op1db_dbm")
+MOST_RUNS = len(compress.FIRST_STEPS_DB) + 4 * compress.ROUNDS
 
 
 class Tanh:
@@ -39,6 +42,9 @@ class Tanh:
         theta = 2 * math.pi * numpy.arange(4096) / 4096
         fundamental = 2 * abs(numpy.fft.rfft(self.output(amp / 2 * numpy.sin(theta)))[1]) / 4096
         return compress.Drive(amp, pin_dbm, 10 * math.log10(fundamental ** 2 / 100 / 1e-3), self.pdc_w)
+
+    def measure_all(self, drives):
+        return [self.measure(drive) for drive in drives]
 
     # reference answers by quadrature of the describing function
     def fundamental(self, vin):
@@ -62,14 +68,14 @@ class Search(unittest.TestCase):
     def test_known_p1db(self):
         for gain, vsat in ((4, 1.35), (10, 1.0), (3, 2.0)):
             amplifier = Tanh(gain, vsat)
-            figures, points = compress.compression(amplifier.measure, 20 * math.log10(gain))
+            figures, points = compress.compression(amplifier.measure_all, 20 * math.log10(gain))
             expected = amplifier.p1db_dbm()
             self.assertAlmostEqual(figures["op1db_dbm"], expected, delta=0.1, msg=f"gain {gain}, vsat {vsat}")
-            self.assertLessEqual(len(points), compress.RUNS_TARGET + compress.RUNS_COMPRESSION)
+            self.assertLessEqual(len(points), MOST_RUNS)
 
     def test_6dbm_point_and_pae(self):
         amplifier = Tanh(4, 1.35, pdc_w=0.05)
-        figures, _ = compress.compression(amplifier.measure, 20 * math.log10(4))
+        figures, _ = compress.compression(amplifier.measure_all, 20 * math.log10(4))
         drop, pae = amplifier.at_6dbm()
         self.assertGreater(drop, 0.3, "the reference point must sit in compression for this test to bite")
         self.assertAlmostEqual(figures["gain_drop_6dbm_db"], drop, delta=0.02)
@@ -78,49 +84,122 @@ class Search(unittest.TestCase):
     def test_small_signal_gain_taken_from_s21(self):
         # The same amplifier judged against an S21 1 dB higher shows a drop 1 dB larger.
         amplifier = Tanh(4, 1.35)
-        plain, _ = compress.compression(amplifier.measure, 20 * math.log10(4))
-        shifted, _ = compress.compression(Tanh(4, 1.35).measure, 20 * math.log10(4) + 0.5)
+        plain, _ = compress.compression(amplifier.measure_all, 20 * math.log10(4))
+        shifted, _ = compress.compression(Tanh(4, 1.35).measure_all, 20 * math.log10(4) + 0.5)
         self.assertAlmostEqual(shifted["gain_drop_6dbm_db"] - plain["gain_drop_6dbm_db"], 0.5, delta=0.05)
 
     def test_gain_never_drops_1db(self):
         # Saturating far above the allowed drive: at +10 dBm in, tanh has not compressed 1 dB.
         amplifier = Tanh(4, 20.0)
         with self.assertRaisesRegex(compress.SearchError, "1 dB below S21 is not reached at the largest allowed drive"):
-            compress.compression(amplifier.measure, 20 * math.log10(4))
-        self.assertLessEqual(amplifier.calls, compress.RUNS_TARGET + compress.RUNS_COMPRESSION)
+            compress.compression(amplifier.measure_all, 20 * math.log10(4))
+        self.assertLessEqual(amplifier.calls, MOST_RUNS)
 
     def test_output_never_reaches_6dbm(self):
         amplifier = Tanh(4, 0.3)
         with self.assertRaisesRegex(compress.SearchError, "6 dBm output is not reached"):
-            compress.compression(amplifier.measure, 20 * math.log10(4))
-        self.assertLessEqual(amplifier.calls, compress.RUNS_TARGET)
+            compress.compression(amplifier.measure_all, 20 * math.log10(4))
+        self.assertLessEqual(amplifier.calls, MOST_RUNS)
 
     def test_failed_simulation(self):
         amplifier = Tanh(4, 1.35)
 
-        def measure(pin_dbm):
-            if amplifier.calls == 1:
-                raise compress.SimulationError("compress_tran2: ngspice reported 'Timestep too small'")
-            return amplifier.measure(pin_dbm)
+        def measure_all(drives):
+            if amplifier.calls >= 4:
+                raise compress.SimulationError("compress_tran5: ngspice reported 'Timestep too small'")
+            return amplifier.measure_all(drives)
 
         with self.assertRaises(compress.SimulationError):
-            compress.compression(measure, 20 * math.log10(4))
+            compress.compression(measure_all, 20 * math.log10(4))
 
     def test_search_bounded_by_count(self):
         # An output that jumps with the drive never settles within 0.05 dB.
         calls = []
 
-        def measure(pin_dbm):
-            calls.append(pin_dbm)
-            return compress.Drive(1.0, pin_dbm, 6.0 + (0.5 if len(calls) % 2 else -0.5), 0.05)
+        def measure_all(drives):
+            points = []
+            for drive in drives:
+                calls.append(drive)
+                points.append(compress.Drive(1.0, drive, 6.0 + (0.5 if len(calls) % 2 else -0.5), 0.05))
+            return points
 
         with self.assertRaises(compress.SearchError):
-            compress.compression(measure, 10.0)
-        self.assertLessEqual(len(calls), compress.RUNS_TARGET)
+            compress.compression(measure_all, 10.0)
+        self.assertLessEqual(len(calls), MOST_RUNS)
+
+    def test_closest_hit_in_either_order(self):
+        # Two drives meet the 6 dBm goal by different margins; the nearer one wins whichever comes first.
+        goal = compress.Goal("6 dBm", lambda p: p.pout_dbm - 6.0, lambda p: abs(p.pout_dbm - 6.0) <= compress.TOLERANCE_DB)
+        near, far = compress.Drive(1.0, -9.0, 6.01, 0.05), compress.Drive(1.0, -9.1, 5.97, 0.05)
+        self.assertIs(compress.best(goal, [near, far]), near)
+        self.assertIs(compress.best(goal, [far, near]), near)
+        self.assertIsNone(compress.best(goal, [compress.Drive(1.0, -12.0, 3.0, 0.05)]))
+
+    def test_first_round_brackets_the_6dbm_drive(self):
+        self.assertEqual(compress.first_drives(20.0, 10.0), [-14.0, -12.8, -11.4, -10.0])
+        # clipped at the largest allowed drive, without repeats
+        self.assertEqual(compress.first_drives(-2.0, 9.0), [8.0, 9.0])
 
     def test_amplitude(self):
         # 10 dBm available behind 50 ohm is 10 mW = amp^2 / 400, so amp = 2 V
         self.assertAlmostEqual(compress.amplitude(10.0), 2.0, places=9)
+
+
+class Rounds(unittest.TestCase):
+    """Bench.measure_all with the ngspice run replaced by a stand-in that finishes in a chosen order."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory(prefix="compress_rounds_")
+        self.lock = threading.Lock()
+        self.running = self.most_running = 0
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def bench(self, jobs, delay):
+        bench = compress.Bench(TEMPLATE, "header.spice", CELLS, self.folder.name, "tt", jobs)
+        amplifier = Tanh(4, 1.35)
+
+        def transient(number, pin_dbm):
+            with self.lock:
+                self.running += 1
+                self.most_running = max(self.most_running, self.running)
+            time.sleep(delay(pin_dbm))
+            with self.lock:
+                self.running -= 1
+            return amplifier.measure(pin_dbm), []
+
+        bench._transient = transient
+        return bench
+
+    def test_finishing_order_does_not_matter(self):
+        s21 = 20 * math.log10(4)
+        serial, serial_points = compress.compression(self.bench(1, lambda drive: 0).measure_all, s21)
+        # Higher drives finish first here, so the runs come back in reverse order.
+        parallel, parallel_points = compress.compression(self.bench(4, lambda drive: 0.02 * (2 - drive)).measure_all, s21)
+        self.assertEqual(serial, parallel)
+        self.assertEqual([point.pin_dbm for point in serial_points], [point.pin_dbm for point in parallel_points])
+        self.assertEqual(self.most_running, 4)
+
+    def test_at_most_four_at_once(self):
+        bench = self.bench(4, lambda drive: 0.01)
+        drives = [-20.0 + k for k in range(9)]
+        points = bench.measure_all(drives)
+        self.assertEqual([point.pin_dbm for point in points], drives)
+        self.assertEqual(self.most_running, 4)
+        self.assertEqual(bench.runs, 9)
+
+    def test_failure_reported_in_drive_order(self):
+        bench = self.bench(4, lambda drive: 0)
+
+        def transient(number, pin_dbm):
+            # The later drive fails first.
+            time.sleep(0.05 if number == 1 else 0)
+            raise compress.SimulationError(f"compress_tran{number}: ngspice reported 'Timestep too small'")
+
+        bench._transient = transient
+        with self.assertRaisesRegex(compress.SimulationError, "compress_tran1:"):
+            bench.measure_all([-10.0, -9.0])
 
 
 class Command(unittest.TestCase):
@@ -166,9 +245,9 @@ class Command(unittest.TestCase):
         self.assertGreater(found["op1db_dbm"], 6.0)
 
         # every deck carries both files and runs 3 ns from the operating point with steps of 0.2 ps at most
-        decks = sorted(self.run_folder.glob("compress_tran*.sp"))
-        self.assertTrue(2 <= len(decks) <= compress.RUNS_TARGET + compress.RUNS_COMPRESSION)
-        for deck in [self.run_folder / "compress_ac.sp", *decks]:
+        decks = sorted(self.run_folder.glob("compress_tran*/compress_tran*.sp"))
+        self.assertTrue(len(compress.FIRST_STEPS_DB) <= len(decks) <= MOST_RUNS)
+        for deck in [self.run_folder / "compress_ac" / "compress_ac.sp", *decks]:
             text = deck.read_text()
             self.assertIn(f'.include "{self.header}"', text)
             self.assertIn(f'.include "{CELLS}"', text)
@@ -177,7 +256,11 @@ class Command(unittest.TestCase):
             _, stop, _, largest = re.search(r"(?m)^tran (\S+) (\S+) (\S+) (\S+)$", deck.read_text()).groups()
             self.assertEqual(float(stop), 3e-9)
             self.assertLessEqual(float(largest), 0.2e-12)
-        self.assertEqual({path.parent for path in self.run_folder.rglob("*")}, {self.run_folder})
+        # each run in a sub-folder of its own, named after it
+        for path in self.run_folder.rglob("*"):
+            if path.is_file():
+                self.assertEqual(path.parent.parent, self.run_folder)
+                self.assertEqual(path.stem.split(".")[0], path.parent.name)
 
     def test_simulation_error(self):
         with tempfile.NamedTemporaryFile("w", suffix=".sp", dir=self.folder.name, delete=False) as broken:

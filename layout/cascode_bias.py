@@ -1,0 +1,69 @@
+# cascode_bias: diode stack, VGS replica, followers with their shunts, wake boost and pull-downs
+from draw import Cap, Npn, Res, Row, Tap, draw_rows, label, nmos, pmos, spare
+
+PORTS = ["pgate", "vcb1", "vcb2", "mid1", "mid2", "con", "coff", "bon", "boff", "vcc", "vss"]
+
+
+def build(layout):
+    cell = layout.create_cell("cascode_bias")
+    ground, supply = Tap("ptap1", "vss"), Tap("ntap1", "vcc")
+    unit = dict(w=20, l=0.5, ng=2)  # pgate copy unit, as in bias_mirror
+    sink = dict(w=5, l=1)  # nbias unit
+    rows = [
+        # long resistors, lying
+        Row([Res("rppd", "vbe", "mid1", 1, 57, lying=True), Res("rppd", "vbe", "mid2", 1, 57, lying=True)], thick=False),
+        Row([Res("rsil", "stack_mid", "vbe", 1, 110, lying=True)], thick=False),
+
+        # stack, boost and bypass feeds
+        Row([ground, Npn("vbe", "vbe", "vss"), ground,
+             Res("rhigh", "stack_top", "target", 2, 3.7), Res("rppd", "target", "stack_mid", 1, 5.75),
+             Res("rppd", "vcc", "boost_top1", 2, 7), Res("rppd", "vcc", "boost_top2", 2, 7),
+             Res("rppd", "vcb1", "bypass1", 2, 3), Res("rppd", "vcb2", "bypass2", 2, 3),
+             Res("rhigh", "pulldown_gate", "coff", 0.5, 30), ground], thick=False),
+
+        # NMOS: nbias units with dummies at the row ends, then the switches
+        Row([ground, nmos("vss", "vss", "vss", **sink), nmos("nbias", "nbias", "vss", **sink),
+             *(nmos("follower_gate", "nbias", "vss", **sink) for _ in range(4)),
+             ground,
+             nmos("shunt_gate1", "nbias", "vss", **sink), nmos("shunt_gate1", "nbias", "vss", **sink),
+             nmos("shunt_gate2", "nbias", "vss", **sink), nmos("shunt_gate2", "nbias", "vss", **sink),
+             nmos("nbias", "nbias", "vss", **sink), nmos("vss", "vss", "vss", **sink),
+             ground,
+             nmos("nbias", "coff", "vss", 1), nmos("vbe", "coff", "vss", 0.5, l=10),
+             nmos("shunt_gate1", "coff", "vss", 1), nmos("shunt_gate2", "coff", "vss", 1), ground]),
+        Row([ground, nmos("vcb1", "shunt_gate1", "vss", 10, ng=2), nmos("vcb1", "pulldown_gate", "vss", 8),
+             nmos("boost_top1", "boost", "vcb1", 16, ng=2), ground,
+             nmos("vcb2", "shunt_gate2", "vss", 10, ng=2), nmos("vcb2", "pulldown_gate", "vss", 8),
+             nmos("boost_top2", "boost", "vcb2", 16, ng=2), ground,
+             nmos("boost_n", "con", "boost_mid", 1), nmos("boost_mid", "boff", "vss", 1),
+             nmos("boost", "boost_n", "vss", 1), nmos("pulldown_gate", "con", "vss", 2), ground,
+             nmos("vcc", "boost", "mid1", 1), nmos("vcc", "boost", "mid2", 1), ground]),
+
+        # PMOS: pgate copies in one row with dummies at its ends, then the replica with its followers
+        Row([supply, pmos("vcc", "vcc", "vcc", **unit),
+             pmos("vcb2", "pgate", "vcc", **unit), pmos("vcb1", "pgate", "vcc", **unit),
+             *(pmos("target", "pgate", "vcc", **unit) for _ in range(2)),
+             supply, pmos("vcb2", "pgate", "vcc", **unit), pmos("nbias", "pgate", "vcc", **unit), supply,
+             *(pmos("target", "pgate", "vcc", **unit) for _ in range(2)),
+             pmos("vcb1", "pgate", "vcc", **unit), pmos("vcb2", "pgate", "vcc", **unit),
+             pmos("vcc", "vcc", "vcc", **unit), supply,
+             pmos("stack_top", "pulldown_gate", "vcc", 10, ng=2), supply], well="vcc"),
+        Row([supply, pmos("shunt_gate1", "follower_gate", "vcb1", 40, l=0.5, ng=2),
+             pmos("follower_gate", "follower_gate", "target", 80, l=0.5, ng=4),
+             pmos("shunt_gate2", "follower_gate", "vcb2", 40, l=0.5, ng=2), supply,
+             pmos("follower_gate", "con", "vcc", 4),
+             pmos("boost_n", "con", "vcc", 1), pmos("boost_n", "boff", "vcc", 1), pmos("boost", "boost_n", "vcc", 2),
+             supply], well="vcc"),
+
+        # hold, pull-down and bypass capacitors
+        Row([Cap("vbe", "vss", 26, 26), Cap("pulldown_gate", "vss", 11.5, 11.5),
+             Cap("bypass1", "vss", 35, 35), Cap("bypass2", "vss", 35, 35)], gap=3.0, thick=False),
+    ]
+    spots = draw_rows(cell, rows, widths={"vss": 0.6, "vcc": 0.6, "vcb1": 0.6, "vcb2": 0.6})
+
+    spare(cell, spots, "bon", -2.0, -3.0)
+
+    for port in PORTS:
+        metal, x, y = spots[port][0]
+        label(cell, metal, port, x, y, size=0.3)
+    return cell

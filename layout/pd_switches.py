@@ -1,0 +1,44 @@
+# pd_switches: level shifters, bias enables and the line sense
+from draw import Mos, Row, Tap, draw_rows, label, nmos, pmos
+
+PORTS = ["cb_en", "bias_en", "sense1", "sense2", "con", "coff", "bon", "boff", "vddl", "vcc", "vss"]
+
+
+def build(layout):
+    cell = layout.create_cell("pd_switches")
+    ground, supply = Tap("ptap1", "vss"), Tap("ntap1", "vcc")
+    rows = [
+        # hv NMOS: shifter pull-downs, enables, sense, con gate
+        Row([ground,
+             nmos("cb_hv_n", "cb_en", "vss", 6), nmos("cb_hv", "cb_inv", "vss", 6),
+             nmos("bias_hv_n", "bias_en", "vss", 6), nmos("bias_hv", "bias_inv", "vss", 6),
+             ground,
+             nmos("bon", "bias_hv_n", "vss", 2), nmos("boff", "bias_hv", "vss", 2),
+             nmos("lines_low", "sense1", "vss", 10, ng=2), nmos("lines_low", "sense2", "vss", 10, ng=2),
+             ground,
+             nmos("con", "cb_hv_n", "con_mid", 4), nmos("con_mid", "lines_low", "vss", 4),
+             nmos("coff", "con", "vss", 2),
+             ground]),
+        # hv PMOS on VCC
+        Row([supply,
+             pmos("cb_hv_n", "cb_hv", "vcc", 1), pmos("cb_hv", "cb_hv_n", "vcc", 1),
+             pmos("bias_hv_n", "bias_hv", "vcc", 1), pmos("bias_hv", "bias_hv_n", "vcc", 1),
+             pmos("bon", "bias_hv_n", "vcc", 4), pmos("boff", "bias_hv", "vcc", 4),
+             supply,
+             pmos("lines_low", "cb_hv", "vcc", 1, l=1), pmos("lines_low", "con", "vcc", 1),
+             pmos("con", "cb_hv_n", "vcc", 4), pmos("con", "lines_low", "vcc", 4),
+             pmos("coff", "con", "vcc", 4),
+             supply], well="vcc"),
+        # lv inverters on VDDL
+        Row([ground,
+             Mos("nmos", "cb_inv", "cb_en", "vss", 0.5, 0.13), Mos("nmos", "bias_inv", "bias_en", "vss", 0.5, 0.13),
+             ground], thick=False),
+        Row([Tap("ntap1", "vddl"),
+             Mos("pmos", "cb_inv", "cb_en", "vddl", 1, 0.13), Mos("pmos", "bias_inv", "bias_en", "vddl", 1, 0.13),
+             Tap("ntap1", "vddl")], well="vddl", thick=False),
+    ]
+    spots = draw_rows(cell, rows, widths={"vss": 0.6, "vcc": 0.6})
+    for port in PORTS:
+        metal, x, y = spots[port][0]
+        label(cell, metal, port, x, y, size=0.3)
+    return cell

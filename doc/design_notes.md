@@ -61,3 +61,96 @@ Most of what is left is the clock gate's own inverters.
 ngspice lowers the case of the path in a d_cosim sim_args list, and a missing file only gives a
 warning, after which every output stays at 0 V. The command benches link the compiled sequencer into
 their run folder under a lower-case name and fail on that warning.
+
+## Middle node lagged the cascode base at a hot crossing
+With ff devices at 1.9 V and 85 C (bcs passives), the driver's upper device conducted at 1.706 V
+collector-emitter while waking (wake bench on the schematic, fast corner with vdd 1.9 and temp 85).
+The middle node was precharged only from the one-Vbe node, which charges its 1 pF hold capacitor at
+about 0.3 mA, so it trailed the boosted cascode base: vbe was 0.06 V while vcb1 was already 0.52 V.
+A small NMOS follower on the boost line now lifts each middle node to about VCC - 1 V as the base
+starts to rise, and the same run gives 1.182 V. The 15 kohm resistors stay, to hold the middle nodes
+while the bases fall. In the extracted layout the wiring between mid1 and vcb1 also carries the
+middle node up, so a copy without the followers gave 1.18 V there and 1.73 V on the schematic. We
+keep the followers rather than lean on that coupling. The own row vce_conducting_hot_low holds this
+crossing in CI.
+
+## The driver's wake waited on the copy line
+The driver current came within 5% of its settled value only 85 to 96 ns after EN (wake bench, the
+four CI corners). The reference copy line, 39 copies of 40 um2 gates fed from 200 uA, took about
+45 ns to settle, so ref1 rose only about 10 ns after bias_en, and the driver base then charged
+through its 7.2 kohm ballast. The copy line now starts with cb_en (con) and its gate area is halved,
+so the references are settled before bias_en. A wake kick then shorts the top of the driver's
+ballast and of its reference's base resistor in the same ratio for about 10 ns after bias_en. The
+driver current now settles 61 to 67 ns after EN at the four corners and both hot and wcs crossings
+(wake bench, schematic).
+
+## References overshot when their copies came up early
+With the copy line on from cb_en, ref2 rose to 1.43 V before its 82 kohm base resistor caught up,
+and a reference device conducted at 1.739 V (wake bench at tt, schematic). A small cap_cmim across
+each reference's base resistor carries the base with the collector and fixed it.
+
+## Copy-line switch starved the copies at slow
+A trial with the copy line at 400 uA through the old 4 um switch put cp_sink at 0.21 V, so the NMOS
+copies went into triode and the driver current fell to 10.7 mA (bias bench at slow, schematic). The
+switch is now 16 um wide and the copy line went back to 200 uA to save power.
+
+## First kick pulse was too short at fast
+With a 0.1 pF delay capacitor the kick lasted about 4.5 ns at fast, which left the driver base at
+0.76 V, and the driver current settled 71.3 ns after EN (wake bench at fast, schematic). A 0.2 pF
+capacitor and a lower tap on the ballast give 61.4 ns.
+
+## Mismatch spread came from the HBT areas
+Over 30 samples at tt (seed 7) the driver current reached 10.2% from its typical 12 mA (bias
+bench, schematic). With only the HBT mismatch switched on, the spread over 100 samples was nearly
+the whole of it (sigma 0.324 mA of 0.365 mA for the driver). The kit gives every npn13G2 a 10% area
+spread whatever its Nx, so the driver's lower device is now ten Nx=1 devices and each reference three
+Nx=1 devices. Over 100 samples 3 sigma is now 9.1% (driver) and 8.6% (output stage); the same 30
+samples with seed 7 give 9.3% at most.
+
+## Three references a stage nearly broke the power limit
+The third reference device in each stage and a 400 uA copy line took the DC power to 90.09 mW over
+8 samples (dcpower bench, schematic), above the 90 mW limit. A 200 uA copy line, narrower copies and
+the driver trimmed back to 12.1 mA brought it to 88.13 mW.
+
+## Layout: shared PCell variant drawn into
+The first pd_switches drawing put its gate contacts into the shared PCell variant rather than into
+the block, so every MOS variant grew and the block came out 200 x 191 um (`klayout -zz -r
+layout/core.py`). Drawing into the parent cell brought it to 60 x 55 um.
+
+## Layout: middle-node sheets not joined
+The three middle-node Metal2 sheets of the output stage were first drawn per column and not joined,
+and LVS found six npn13G2 in the layout against two merged devices in the schematic with two nets too
+many (`signoff run signoff/sikpa_core.toml --only drc,lvs`). One Metal2 rail across the row fixed it.
+
+## Layout: n-well ties too far apart
+Taps every four copy units, placed after an end dummy, left some units more than 20 um from a tie,
+and DRC failed LU.a at three places in bias_mirror. Taps between symmetric groups of units cleared it
+and kept the array's common centroid.
+
+## Layout: coupling onto the output stage bases
+The first extraction of the output stage gave 20.5 fF from b to e and 11.9 fF from mid to vcb,
+because the b bus ran under the emitter strap and a wide upper-base strap lay under the middle-node
+sheet. Moving the b bus below the row, narrowing the emitter strap and keeping the upper base on its
+bar gave 11.1 fF and 7.6 fF (`signoff extract signoff/sikpa_core.toml output_stage`).
+
+## Driver compressed first
+The first interstage (an 11.7 um DC block and a 100 um stub of 50 ohm) gave the driver a load of
+12 - j7.5 ohm at 60 GHz at slow, a 16 ohm load line detuned by about 50 mS, so the 12 mA driver met
+its current limit first. The driver-only sweep at slow gave 0.40 dB of driver compression at 6 dBm
+out and a driver P1dB of -1.7 dBm into the interstage (`make driver-sweep` before the retune, with
+the core as a schematic). An 8.2 um DC block and a 114 um stub of 30 ohm lift the load line to about
+50 ohm. On the schematic core, compress at slow then gave a 0.58 dB drop and an OP1dB of 7.66 dBm.
+
+## The extracted core detuned the matches
+With the core's leaf blocks extracted, the output collector gained about 42 fF and the driver's input
+was loaded too. |S11| rose to -7.75 dB at tt and -6.82 dB at fast, past the -8 dB limit, and the gain
+peak moved to 56 to 58.5 GHz (sparam bench on the extracted core). A tuning that served both views
+passed S11 in both but dropped OP1dB at slow to 4.67 dBm on the schematic, so the matches were tuned
+again for the extracted core alone, which is the view that is signed off.
+
+## Cascode base still ramping at the bias_en edge
+On the extracted core the cascode bases start about 2 ns later than on the schematic and reach
+their settled value only as bias_en rises, so at slow_cold the driver's base sits 39.2 mV above its
+settled value at that edge (wake bench, full run on the extracted core; 4.5 mV on the schematic).
+The error is an overshoot, which leaves the upper device below its settled Vce, and vce_conducting
+holds at 1.39 V. It is open on signoff/pending against the own bound of 30 mV.
