@@ -21,13 +21,14 @@ xmn_ndiode0 nbias nbias vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=1
 xmn_ndiode1 nbias nbias vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 xmn_noff nbias coff vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* boost enable, con and not bon
-xmp_boost_na boost_n con vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmp_boost_nb boost_n boff vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmn_boost_na boost_n con boost_mid vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmn_boost_nb boost_mid boff vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmp_boost boost boost_n vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmn_boost boost boost_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Boost enable, con and boff. The drawn cell puts 50 to 60 fF of wiring on each of boost_n and
+* boost, where minimum gates let the boost lag con by 2.7 ns at slow_cold, so these are wider.
+xmp_boost_na boost_n con vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_boost_nb boost_n boff vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmn_boost_na boost_n con boost_mid vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmn_boost_nb boost_mid boff vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_boost boost boost_n vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmn_boost boost boost_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * Base pull-downs turn on over about 15 ns through this RC and turn off at once. A fast
 * pull-down drags the middle nodes down through the upper Cbe and puts 1.5 V on a device

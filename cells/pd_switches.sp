@@ -4,7 +4,7 @@
 * cb_en shifter
 xmp_cb_inv cb_inv cb_en vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; lv, VDDL side
 xmn_cb_inv cb_inv cb_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmn_cb_set cb_hv_n cb_en vss vss sg13_hv_nmos w=6u l=0.45u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; three times the latch PMOS at 1.08 V gate drive
+xmn_cb_set cb_hv_n cb_en vss vss sg13_hv_nmos w=12u l=0.45u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; twice the bias_en one, since the wake of the cascode bases starts on this edge
 xmn_cb_reset cb_hv cb_inv vss vss sg13_hv_nmos w=6u l=0.45u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xmp_cb_latch_n cb_hv_n cb_hv vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; weak latch
 xmp_cb_latch cb_hv cb_hv_n vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -31,7 +31,7 @@ xmn_sense1 lines_low sense1 vss vss sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3
 xmn_sense2 lines_low sense2 vss vss sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
 * con = cb_hv or not lines_low
-xmp_con_a con cb_hv_n vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives about 0.1 pF of gates
+xmp_con_a con cb_hv_n vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; drives about 0.1 pF of gates and 0.14 pF of wiring in the three blocks
 xmp_con_b con lines_low vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn_con_a con cb_hv_n con_mid vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn_con_b con_mid lines_low vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u

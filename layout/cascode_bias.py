@@ -35,8 +35,8 @@ def build(layout):
              nmos("boost_top1", "boost", "vcb1", 16, ng=2), ground,
              nmos("vcb2", "shunt_gate2", "vss", 10, ng=2), nmos("vcb2", "pulldown_gate", "vss", 8),
              nmos("boost_top2", "boost", "vcb2", 16, ng=2), ground,
-             nmos("boost_n", "con", "boost_mid", 1), nmos("boost_mid", "boff", "vss", 1),
-             nmos("boost", "boost_n", "vss", 1), nmos("pulldown_gate", "con", "vss", 2), ground,
+             nmos("boost_n", "con", "boost_mid", 4), nmos("boost_mid", "boff", "vss", 4),
+             nmos("boost", "boost_n", "vss", 2), nmos("pulldown_gate", "con", "vss", 2), ground,
              nmos("vcc", "boost", "mid1", 1), nmos("vcc", "boost", "mid2", 1), ground]),
 
         # PMOS: pgate copies in one row with dummies at its ends, then the replica with its followers
@@ -52,7 +52,7 @@ def build(layout):
              pmos("follower_gate", "follower_gate", "target", 80, l=0.5, ng=4),
              pmos("shunt_gate2", "follower_gate", "vcb2", 40, l=0.5, ng=2), supply,
              pmos("follower_gate", "con", "vcc", 4),
-             pmos("boost_n", "con", "vcc", 1), pmos("boost_n", "boff", "vcc", 1), pmos("boost", "boost_n", "vcc", 2),
+             pmos("boost_n", "con", "vcc", 2), pmos("boost_n", "boff", "vcc", 2), pmos("boost", "boost_n", "vcc", 8, ng=2),
              supply], well="vcc"),
 
         # hold, pull-down and bypass capacitors

@@ -10,7 +10,7 @@ def build(layout):
     rows = [
         # hv NMOS: shifter pull-downs, enables, sense, con gate
         Row([ground,
-             nmos("cb_hv_n", "cb_en", "vss", 6), nmos("cb_hv", "cb_inv", "vss", 6),
+             nmos("cb_hv_n", "cb_en", "vss", 12, ng=2), nmos("cb_hv", "cb_inv", "vss", 6),
              nmos("bias_hv_n", "bias_en", "vss", 6), nmos("bias_hv", "bias_inv", "vss", 6),
              ground,
              nmos("bon", "bias_hv_n", "vss", 2), nmos("boff", "bias_hv", "vss", 2),
@@ -26,7 +26,7 @@ def build(layout):
              pmos("bon", "bias_hv_n", "vcc", 4), pmos("boff", "bias_hv", "vcc", 4),
              supply,
              pmos("lines_low", "cb_hv", "vcc", 1, l=1), pmos("lines_low", "con", "vcc", 1),
-             pmos("con", "cb_hv_n", "vcc", 4), pmos("con", "lines_low", "vcc", 4),
+             pmos("con", "cb_hv_n", "vcc", 8), pmos("con", "lines_low", "vcc", 4),
              pmos("coff", "con", "vcc", 4),
              supply], well="vcc"),
         # lv inverters on VDDL

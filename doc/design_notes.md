@@ -148,9 +148,18 @@ peak moved to 56 to 58.5 GHz (sparam bench on the extracted core). A tuning that
 passed S11 in both but dropped OP1dB at slow to 4.67 dBm on the schematic, so the matches were tuned
 again for the extracted core alone, which is the view that is signed off.
 
-## Cascode base still ramping at the bias_en edge
-On the extracted core the cascode bases start about 2 ns later than on the schematic and reach
-their settled value only as bias_en rises, so at slow_cold the driver's base sits 39.2 mV above its
-settled value at that edge (wake bench, full run on the extracted core; 4.5 mV on the schematic).
-The error is an overshoot, which leaves the upper device below its settled Vce, and vce_conducting
-holds at 1.39 V. It is open on signoff/pending against the own bound of 30 mV.
+## Wake chain slowed by wiring on the extracted core
+On the extracted core the boost of the cascode bases started about 3.5 ns later than on the
+schematic at slow_cold, so vcb1 peaked at 1.564 V just as bias_en rose, 39.2 mV above its settled
+value (wake bench at slow_cold on the extracted core, with the internal nodes saved in a copy of its
+deck). About 140 fF of con wiring across three blocks held con back by 1.7 ns behind the 6 um cb_en
+set transistor and the 4 um pull-up, and the minimum-size boost gate and buffer, with 50 to 60 fF on
+boost_n and boost, added 2 ns more. Widening the boost gate and buffer, the cb_en set transistor
+(12 um) and the con pull-up (8 um) brought the error to 4.7 mV at slow_cold and 7.1 mV at slow (wake
+bench, extracted core), with no standing current added.
+
+## Settle times compared across a matching change
+A wake run at tt seemed to show the driver's settle time growing from 69.19 to 75.51 ns with the
+wider wake logic. The matching networks had changed between the two runs, and rerunning the
+unchanged cells gave 75.49 ns (wake bench at tt, extracted core). Settle times are only compared
+between runs on the same matching networks.
