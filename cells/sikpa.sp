@@ -4,32 +4,34 @@
 
 * input match
 * The shorted stub also gives the pad a DC path to ground.
+* Keep xc_in small. Its plate sits on the driver's base node, which the bias line charges through
+* the 7.2 kohm ballast at wake. A 60 um plate kept the driver current outside 5% at 100 ns after EN.
 .subckt input_match rfin b vss
 xtl_in_stub rfin vss vss tl_in_stub
-xc_in rfin n_in vss cap_rfcmim w=34u l=34u wfeed=5u
+xc_in rfin n_in vss cap_rfcmim w=23.6u l=23.6u wfeed=5u
 xtl_in n_in b vss tl_in
 .ends input_match
 
 * interstage, from the driver collector to the output stage base
 * The small DC block in series with the output stage's input lifts the driver's load line to about
-* 50 ohm at 60 GHz, and the short 30 ohm stub tunes out what is left. A larger block loads the
+* 50 ohm at 60 GHz, and the short 36 ohm stub tunes out what is left. A larger block loads the
 * driver with under 20 ohm, and it then compresses first.
-* The 2 ohm feed at the stub's end takes the Q out of the stub below the band, where shorted
+* The small rsil feed at the stub's end takes the Q out of the stub below the band, where shorted
 * stubs alone leave the ports nearly lossless and mu barely above 1.
 .subckt interstage c b vcc vss
 xtl_stub1 c se vss tl_stub1
-xc_se se vss vss cap_rfcmim w=14.3u l=14.3u wfeed=5u
-xr_se se vcc vss rsil w=30u l=7.6u
-xc_is c n_is vss cap_rfcmim w=8.2u l=8.2u wfeed=5u
+xc_se se vss vss cap_rfcmim w=15.5u l=15.5u wfeed=5u
+xr_se se vcc vss rsil w=30u l=9.2u
+xc_is c n_is vss cap_rfcmim w=8.9u l=8.9u wfeed=5u
 xtl_is n_is b vss tl_is
 .ends interstage
 
 * output match, from the output collector to the 50 ohm pad
 .subckt output_match c rfout vcc vss
 xtl_stub2 c se vss tl_stub2
-xc_se se vss vss cap_rfcmim w=18.6u l=18.6u wfeed=5u
-xr_se se vcc vss rsil w=30u l=6.8u
-xc_out c n_out vss cap_rfcmim w=20.7u l=20.7u wfeed=5u
+xc_se se vss vss cap_rfcmim w=17.1u l=17.1u wfeed=5u
+xr_se se vcc vss rsil w=30u l=3.6u
+xc_out c n_out vss cap_rfcmim w=12.6u l=12.6u wfeed=5u
 xtl_out n_out rfout vss tl_out
 xtl_out_stub rfout vss vss tl_out_stub
 .ends output_match

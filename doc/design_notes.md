@@ -146,7 +146,27 @@ With the core's leaf blocks extracted, the output collector gained about 42 fF a
 was loaded too. |S11| rose to -7.75 dB at tt and -6.82 dB at fast, past the -8 dB limit, and the gain
 peak moved to 56 to 58.5 GHz (sparam bench on the extracted core). A tuning that served both views
 passed S11 in both but dropped OP1dB at slow to 4.67 dBm on the schematic, so the matches were tuned
-again for the extracted core alone, which is the view that is signed off.
+again for the extracted core alone, which is the view that is signed off. The tuning used a 5-port of
+the extracted core (b1, c1, b3, c4 and vcc) pulled from each corner's sparam deck, combined with the
+line and MIM models, which agreed with the sparam bench within 0.04 dB.
+
+## A retune for S11 and S22 lowered OP1dB
+The first retune on the extracted core met S11 at every corner and brought S22 to -4.8 to -7.4 dB,
+but it raised the output collector swing per volt of output from 1.05 to 1.13, so OP1dB at slow fell
+to 7.18 dBm with a 0.694 dB gain drop (compress bench at slow, extracted core). Holding that ratio
+near 1.04, with the driver and output stage base swings at their earlier values, gave 7.40 dBm and a
+0.651 dB drop, at some cost in S11 at fast and in S22.
+
+## A large input DC block slowed the wake
+The retune that first met S11 on the extracted core grew the input DC block from 34 um to 60 um
+square, about 5.4 pF. The pad stub grounds rfin at DC, so the plate loads the driver's base node, and
+the bias line charges it through the 7.2 kohm ballast: wake_stage1 failed at 15.7% (slow_cold) and
+18.7% (fast) (wake bench, extracted core). A 34 um block with the same lines left S11 at -6.9 dB at
+fast, because the larger plate's series inductance had been part of the base match. A 23.6 um block
+with the inductance moved into a longer, lower-impedance series line (31 ohm, 221.8 um) and a 25 ohm
+pad stub gives -10.1 dB at fast, and the driver current is within 0.41% at 100 ns (sparam and wake
+benches at the four corners, extracted core). A longer wake kick alone (a 75 um kick resistor) only
+brought the 60 um case to 6.2% at slow_cold.
 
 ## Wake chain slowed by wiring on the extracted core
 On the extracted core the boost of the cascode bases started about 3.5 ns later than on the
