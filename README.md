@@ -25,10 +25,11 @@ uses slow-wave shielded coplanar lines (S-CPW), modelled as RLRC ladders with a 
           S-CPW, rfcmim    12 mA       S-CPW, rfcmim    24 mA             S-CPW, rfcmim
 ```
 
-The drawn core (`sikpa_core`) will hold the output stage, the bias mirror, the cascode-base bias and
-the power-down switches. The driver, the lines, the DC blocks and the supply decoupling stay in the
+The drawn core (`sikpa_core`) holds the output stage, the bias mirror, the cascode-base bias and the
+power-down switches. The driver, the lines, the DC blocks and the supply decoupling stay in the
 schematic. Every block is a hand-written SPICE subcircuit in `cells/`, the lines are generated from
-`lines/lines.toml` by `lines/scpw.py`, and the sequencer is `rtl/sequencer.sv`.
+`lines/lines.toml` by `lines/scpw.py`, the core's four leaf blocks are drawn by the KLayout script
+`layout/core.py` from the kit's PCells, and the sequencer is `rtl/sequencer.sv`.
 
 ## Ports
 
@@ -44,6 +45,31 @@ schematic. Every block is a hand-written SPICE subcircuit in `cells/`, the lines
 | EN | in | VDDL | 1 wakes the amplifier, 0 puts it in power-down |
 | RST_N | in | VDDL | 0 forces power-down |
 | READY | out | VDDL | 1 once the wake count has run out |
+
+## Layout
+
+![The four leaf blocks of sikpa_core](doc/layout_core.png)
+
+From left to right: pd_switches, cascode_bias, bias_mirror and output_stage. Each leaf block is a GDS
+cell of its own, drawn by `layout/core.py` with one module a block (`make layout` writes them into
+`build/layout/`, and `make layout-png` redraws the picture above). The top cell only places the four
+blocks; the wiring between them stays in `cells/sikpa_core.sp` with its estimated loads, and the
+amplifier's benches simulate each leaf from its extracted netlist.
+
+The output stage's three lower and three upper devices stand in two rows, with each upper base's
+rsil stopper and 10 um cap_rfcmim right at its device, and the emitter strap runs out on both sides
+of the row. In bias_mirror the 36 driver copies, the 22 output stage copies and the copy line's own
+two units share one centre across three rows of 20, with dummies at the row ends, and each stage's
+three reference devices sit at their own end of the npn row, the output stage's towards the output
+stage. `signoff run signoff/sikpa_core.toml` holds all four clean in DRC and LVS and runs corewake,
+the core's enable edges with every HBT scanned.
+
+| Block | Size (um) | Devices |
+|---|---|---|
+| output_stage | 93.85 x 43.50 | 12 |
+| pd_switches | 60.23 x 59.53 | 26 |
+| bias_mirror | 151.25 x 190.69 | 96 |
+| cascode_bias | 138.45 x 200.11 | 59 |
 
 ## Results
 
