@@ -70,12 +70,15 @@ build/crossings/%.log:
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
+# The kit's PCell library writes its preprocessed modules to fixed names in the temporary folder,
+# so two builds at once (the planted faults' copies) get a folder of their own each.
 layout:
-	klayout -zz -r layout/core.py
+	mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp klayout -zz -r layout/core.py
 
 # doc/layout_core.png is drawn from build/layout/sikpa_core.gds
 layout-png: layout
-	klayout -zz -r layout/picture.py
+	TMPDIR=$(CURDIR)/build/layout/tmp klayout -zz -r layout/picture.py
 
 clean:
 	rm -rf build

@@ -183,3 +183,11 @@ A wake run at tt seemed to show the driver's settle time growing from 69.19 to 7
 wider wake logic. The matching networks had changed between the two runs, and rerunning the
 unchanged cells gave 75.49 ns (wake bench at tt, extracted core). Settle times are only compared
 between runs on the same matching networks.
+
+## Two layout builds at once collided
+In the first whole run with the core drawn, the planted fault ballast_swap failed to build:
+KLayout stopped in the kit's PCell library with "No such file or directory:
+'/tmp/pnpMPA_code_pre.py'" (faults check of `signoff run signoff/sikpa.toml`). The library writes
+each preprocessed PCell module to a fixed name in the temporary folder and deletes it after loading,
+and two faults' copies were building their layouts at the same moment. `make layout` now gives
+KLayout a temporary folder inside the build.
