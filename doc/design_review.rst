@@ -168,9 +168,10 @@ table is in the README, unless a line names another run.
      - wake_stage1 missed at a crossing, thin margin
      - The reference copy line now comes up with cb_en, with half the gate area, so the references
        are settled before bias_en, and a 10 ns wake kick shorts the top of the driver's ballast and
-       of its reference's base resistor in the same ratio. The driver current now settles 67 to
-       76 ns after EN on the extracted core (61 to 67 ns on the schematic), against 100 ns. The
-       70 ns design target is met on the schematic but not on the extracted core. The 25% case did
+       of its reference's base resistor in the same ratio. The driver current now settles 64 to
+       75 ns after EN at the four corners on the extracted core (61 to 67 ns on the schematic),
+       against 100 ns. The 70 ns design target is met on the schematic but not at slow and slow_cold
+       on the extracted core. The 25% case did
        not reproduce with this project's crossing corner (ff devices with wcs passives and HBTs,
        2.1 V, -20 C), where the first circuit already settled within 0.17%.
      - wake at every corner prints i1_settle_ns, i2_settle_ns and vcb_settle_ns; the crossings
@@ -182,7 +183,10 @@ table is in the README, unless a line names another run.
      - thin slow-corner margin
      - The interstage now presents the driver a load line near 50 ohm (an 8.2 um DC block and a
        114 um stub of 30 ohm), and the matches were tuned again on the extracted core, which adds
-       about 42 fF at the output collector. Figures are in the README.
+       about 42 fF at the output collector, with a 23.6 um input DC block so that the driver's base
+       node stays quick to charge at wake. On the extracted core S21 at 60 GHz is 18.99 dB at slow,
+       worst abs(S11) -10.10 dB (fast), gain drop at 6 dBm 0.67 dB and OP1dB 7.31 dBm at slow, short of
+       the 7.5 dBm target. abs(S22) in band is only -3.6 dB at fast, which is no row but is poor.
      - sparam at every corner; compress at slow; `make driver-sweep` (record in doc/records).
    * - D4
      - Over 30 mismatch samples at tt (seed 7) the driver current reached 10.2% from typical,
@@ -199,8 +203,8 @@ table is in the README, unless a line names another run.
      - CI time at risk
      - The drive search now simulates its first four drives side by side, one thread each, and
        each later round one or two drives for each open goal (compress at slow took 5 min 46 s
-       before and 3 min 56 s after, `signoff sim` on one corner). The README gives the time of the
-       whole `.ci/run` on a clean clone.
+       before and 3 min 56 s after, `signoff sim` on one corner). A whole `.ci/run` on a clean
+       clone now takes 21 min 17 s, with the core extracted and its DRC and LVS.
      - .ci/run on a clean clone, timed in the README.
    * - D6
      - The cascode-base bias is one npn13G2 diode under a resistor string, where the specification
