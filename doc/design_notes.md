@@ -1,7 +1,9 @@
 # Design notes
 
-Failures met while designing sikpa, each with its cause and the fix now in the design. Every figure
-is from the schematic. "Full run" means `signoff run signoff/sikpa.toml` as CI runs it. "Ideal-bias
+Failures met while designing sikpa, each with its cause and the fix now in the design. The notes
+up to "Sequencer asleep current" and "Co-simulation path lowered" come from the schematic, before
+the core was drawn; the later ones say whether the core was a schematic or extracted. Runs named
+only by bench and corner are `signoff sim` runs of that bench. "Full run" means `signoff run signoff/sikpa.toml` as CI runs it. "Ideal-bias
 run" means an early exploration deck of the RF path with ideal bias sources in place of the mirror
 and the cascode-base bias; those decks were scratch files and are not kept. A block harness is the
 block's own scratch deck with the stages modelled as loads, also not kept.
