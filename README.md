@@ -64,8 +64,8 @@ three reference devices sit at their own end of the npn row, the output stage's 
 stage. `signoff run signoff/sikpa_core.toml` holds all four clean in DRC and LVS and runs corewake,
 the core's enable edges with every HBT scanned.
 
-Sizes are those that `make layout` prints, and device counts those that LVS matched in
-`signoff run signoff/sikpa_core.toml` of the same clean-clone run as the results below.
+Sizes are those that `make layout` prints, and device counts those that LVS matches in
+`signoff run signoff/sikpa_core.toml --only lvs -v` on this commit.
 
 | Block | Size (um) | Devices |
 |---|---|---|
