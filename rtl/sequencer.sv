@@ -71,8 +71,8 @@ module sequencer (
 
 endmodule
 
-// Integrated clock gate. Synthesis places the kit's sg13g2_lgcp_1. Icarus cannot compile the
-// kit's Verilog models (their specify blocks), so simulation uses the same function written out.
+// Integrated clock gate. Synthesis places the kit's sg13g2_lgcp_1. RTL simulation uses the same
+// function written out, so it needs none of the kit's Verilog models.
 module sequencer_clock_gate (
     input  logic clock,
     input  logic enable,
