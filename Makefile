@@ -82,3 +82,44 @@ layout-png: layout
 
 clean:
 	rm -rf build
+
+# Touchstone files of the awake amplifier at each locked corner, and the datasheet's plots from
+# them and from the model bench's records in build/model/ (make model-params).
+.PHONY: touchstone plots
+TOUCHSTONE_CONFIG ?= signoff/sikpa.toml
+TOUCHSTONE_CORNERS := tt slow slow_cold fast
+
+touchstone: build
+	rm -rf build/touchstone
+	signoff sim $(TOUCHSTONE_CONFIG) sparam --corner $$(echo $(TOUCHSTONE_CORNERS) | tr ' ' ,) --samples 0 -j 2 \
+		--out build/touchstone/runs
+	$(PYTHON) benches/touchstone.py build/touchstone/runs $(TOUCHSTONE_CORNERS) -o build/touchstone \
+		--config $(TOUCHSTONE_CONFIG)
+
+plots:
+	$(PYTHON) doc/plots/plots.py
+
+# Real-number model: the model bench at each corner, two corners at a time, into build/model/CORNER/.
+# The parameter files that it writes are copied into model/params/, where they are committed.
+MODEL_CONFIG ?= signoff/sikpa.toml
+MODEL_CORNERS := tt slow slow_cold fast
+
+.PHONY: model-params
+
+model-params: build
+	$(MAKE) -j2 $(MODEL_CORNERS:%=model-params-%)
+
+model-params-%:
+	signoff sim $(MODEL_CONFIG) model --corner $* --samples 0 --out build/model/$*/run
+	cp build/model/$*/run/spec/model/$*/$*.svh model/params/$*.svh
+	cp build/model/$*/run/spec/model/$*/amam_transistor.csv build/model/$*/run/spec/model/$*/amam_model.csv \
+		build/model/$*/run/spec/model/$*/wake_transistor.csv build/model/$*/run/spec/model/$*/wake_model.csv build/model/$*/
+
+# sequencer through the stock ORFS flow into build/flow, and doc/sequencer_routed.png from it
+.PHONY: sequencer-flow sequencer-png
+
+sequencer-flow:
+	flow/run.sh build/flow
+
+sequencer-png: sequencer-flow
+	$(PYTHON_EXE) flow/picture.py build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds doc/sequencer_routed.png

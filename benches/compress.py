@@ -394,13 +394,7 @@ def main(argv=None):
     except (TemplateError, SimulationError, SearchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return rfmeasure.print_figures(figures, "error")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
-* pdown: power-down current with the synthesised sequencer on the kit's cells, CLK running
-.include ../cells/sikpa.sp
-.include $ROOT/build/seq/sequencer_gates.sp
+* pdown: power-down current of the macro with its synthesised sequencer, CLK running
+.include ../cells/sikpa_top.sp
 
 .include supplies.inc
 
@@ -12,12 +11,7 @@ rrst rst_src rst_n 50
 ven en_src 0 0
 ren en_src en 50
 
-xseq clk rst_n en cb_seq bias_seq ready_seq vddl 0 sequencer_gates
-xbuf_cb cb_en cb_seq vddl 0 sg13g2_buf_1
-xbuf_bias bias_en bias_seq vddl 0 sg13g2_buf_1
-xbuf_ready ready ready_seq vddl 0 sg13g2_buf_1
-
-xdut rfin rfout vcc vddl 0 iref cb_en bias_en sikpa
+xdut rfin rfout vcc vddl 0 iref clk en rst_n ready sikpa_top
 rp1 rfin 0 50
 rp2 rfout 0 50
 

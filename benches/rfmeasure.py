@@ -1,6 +1,7 @@
 """Waveform and tone measurements shared by the RF benches."""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy
@@ -207,3 +208,14 @@ def vce_on_max(time, devices, start=None, stop=None, threshold=CONDUCTING_A):
     if highest == -math.inf:
         raise MeasureError(f"no device carries more than {threshold:g} A in the window, so no conducting Vce exists")
     return highest
+
+
+def print_figures(figures, name):
+    """Print each figure as 'name = value' and return 0, or return 1 if any is not finite."""
+    for figure, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{name}: {figure} is not finite", file=sys.stderr)
+            return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

@@ -29,7 +29,10 @@ The drawn core (`sikpa_core`) holds the output stage, the bias mirror, the casco
 power-down switches. The driver, the lines, the DC blocks and the supply decoupling stay in the
 schematic. Every block is a hand-written SPICE subcircuit in `cells/`, the lines are generated from
 `lines/lines.toml` by `lines/scpw.py`, the core's four leaf blocks are drawn by the KLayout script
-`layout/core.py` from the kit's PCells, and the sequencer is `rtl/sequencer.sv`.
+`layout/core.py` from the kit's PCells, and the sequencer is `rtl/sequencer.sv`. The macro's top
+level, with the synthesised sequencer on the kit's cells, is `cells/sikpa_top.sp`. A real-number
+model of the amplifier, `model/sikpa.sv`, is fitted at each corner by the model bench, and the
+sequencer's self-checking testbench (`rtl/bench/`) runs it against every corner's parameters.
 
 ## Ports
 
@@ -76,75 +79,51 @@ Sizes are those that `make layout` prints, and device counts those that LVS matc
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone at the commit that added the
-crossings record, which runs `signoff run signoff/sikpa.toml` as CI does. The four leaf blocks of
-the core are simulated from their extracted layouts (capacitance only), and the driver, the lines,
-the DC blocks and the decoupling from their schematics; signoff prints such rows as "met on the
-schematic" because the driver stays a schematic. The worst corner is given; the corners are tt
-(2.0 V, 27 C), slow (ss, 1.9 V, 85 C), slow_cold (ss, 1.9 V, -20 C) and fast (ff, 2.1 V, -20 C),
-with the kit's worst or best passive and HBT corners beside them.
+The datasheet, `doc/datasheet.md`, gives every row at every corner with its curves. The table below
+holds the worst value of each row over the corners, from the same run. "core extracted" means that
+the core's four leaf blocks are simulated from their extracted layouts (capacitance only) and the
+driver, the lines, the DC blocks and the decoupling from their schematics; signoff itself prints
+such rows as "met on the schematic" because the driver stays a schematic. The model rows come from
+the real-number model fitted at each corner, and the sequencer rows from its RTL in Icarus and its
+routed layout. The corners are tt (2.0 V, 27 C), slow (ss, 1.9 V, 85 C), slow_cold (ss, 1.9 V,
+-20 C) and fast (ff, 2.1 V, -20 C), with the kit's worst or best passive and HBT corners beside them.
 
-| Row | Limit | Worst | Corner | View | Status |
-|---|---|---|---|---|---|
-| S21 at 60 GHz | at least 10 dB | 18.99 dB | slow | core extracted | met |
-| worst abs(S11), 57 to 64 GHz | at most -8 dB | -10.10 dB | fast | core extracted | met |
-| mu, 1 to 110 GHz | above 1 | 1.082 | fast | core extracted | met |
-| gain drop at 6 dBm out | at most 1 dB | 0.67 dB | slow | core extracted | met |
-| PAE at 6 dBm out (stretch) | at least 10% | 4.64% | tt | core extracted | unmet |
-| OIP3 (stretch) | at least 16 dBm | 20.64 dBm | tt | core extracted | met |
-| DC power, 8 mismatch samples | at most 90 mW | 88.89 mW | tt, sample 2 | core extracted | met |
-| power-down current | at most 5 uA | 1.70 uA | fast, 85 C | core extracted | met |
-| driver current error after 100 ns | at most 5% | 0.41% | fast | core extracted | met |
-| output stage current error after 100 ns | at most 5% | 0.16% | slow | core extracted | met |
-| cascode base error after 100 ns | at most 20 mV | 0.032 mV | slow_cold | core extracted | met |
-| Vce of a conducting HBT | at most 1.5 V | 1.384 V | fast | core extracted | met |
-| base path of a standing-off HBT | at most 1 kohm | 0.366 kohm | slow | core extracted | met |
-| gain woken by the sequencer (function_tt) | at least 10 dB | 22.47 dB | tt | core extracted | met |
-| gain woken by the sequencer, every corner | at least 10 dB | 18.83 dB | slow | core extracted | met |
-| Vce of a conducting HBT, core alone (sikpa_core.toml) | at most 1.5 V | 1.384 V | fast | extracted | met |
-| crossings of the ranges (`make crossings`) | every row | | ss_bcs | core extracted | open: no operating point for standoff and system at ss_bcs |
-| model S21 against the transistors | at most 1 dB | | | | unmet: no model yet |
-| sequencer bench failures and unknown outputs | 0 | | | | unmet: bench not built |
-| sequencer slack and routing | at least 0 ns, 0 | | | | unmet: flow not run |
+<!-- results: readme -->
+<!-- end results -->
 
-Our own rows, in the same run: stage currents within 1.0% (driver) and 3.5% (output stage) of their
-typical 12 and 24 mA over the corners, and within 9.99% and 5.9% over 8 mismatch samples (the driver's
-worst sample sits just inside its 10% bound; over 100 samples on the schematic its 3 sigma is 9.1%);
-Vce of a conducting HBT at most 1.184 V while waking with fast devices at 1.9 V and 85 C; upper
-cascode Vce at most 1.375 V; Vce of a conducting HBT at most 1.376 V on entering power-down by EN,
-by RST_N, and by RST_N with bias_en about 1 ns late; cascode base 7.1 mV from its settled value at
-the bias_en edge; ringing after current kicks at the interstage and both middle nodes down to 0.5%
-of its early amplitude within 4 ns. The compress bench also prints the output power at 1 dB
-compression: 8.64 dBm at tt and 7.31 dBm at slow. In the wake run, cb_en rises 19.2 ns and bias_en
-39.2 ns after EN, and the driver current is within 5% of its settled value 64 to 75 ns after EN
-(output stage 53 to 69 ns, cascode bases within 20 mV 30 to 38 ns after EN).
-
-At the four crossings of `make crossings` (ss at 2.1 V and -20 C, ff at 1.9 V and 85 C, ss devices
-with bcs passives, ff devices with wcs passives) every bench that ran meets every row but the PAE
-stretch row. At ss devices with bcs passives, ngspice finds no operating point for the standoff and
-system benches with the core extracted, which stays open on `signoff/pending`.
-
-Everything not built yet, and every row that fails, is listed with its reason in `signoff/pending`,
-which CI prints. The design review of the plan and of the first circuit, with their cover, is in
-`doc/design_review.rst`, the failures met on the way in `doc/design_notes.md`, and the records of
-the longer runs in `doc/records/`.
+Two stretch rows print unmet: PAE at 6 dBm out (class A) and the density markers of the routed
+sequencer block, whose fill is left to the chip. Everything not built yet, and every row or case
+that fails, is listed with its reason in `signoff/pending`, which CI prints: today the crossing of
+ss devices with bcs passives, where ngspice finds no operating point for two benches with the core
+extracted, and one test case kept as a listed miss. The design review of the plan and of the first
+circuit, with their cover, is in `doc/design_review.rst`, the failures met on the way in
+`doc/design_notes.md`, and the records of the longer runs in `doc/records/`.
 
 ## Building and testing
 
 `make` builds the lines, the sequencer (the Icarus build for co-simulation and the gate netlist on the
 kit's cells) and the core's layout, then runs the amplifier at typical and prints its table. `make
 test` runs the unit tests and `signoff run` on each configuration in `signoff/`: `sikpa.toml` for
-the whole amplifier and `sikpa_core.toml` for the drawn core alone. Three longer runs are make
-targets whose records are committed, failures too: `make crossings` (run with -j4) runs the benches
-at four crossings of the specification's ranges into `doc/records/crossings.md`, `make
-driver-sweep` sweeps the driver alone into its interstage at slow, and `make twotone-sweep` reruns
-the two-tone sweep.
+the whole amplifier, the model and the sequencer, and `sikpa_core.toml` for the drawn core alone.
+
+Longer runs are make targets whose records or outputs are committed, failures too:
+
+| Target | What it does |
+|---|---|
+| `make crossings` (with -j4) | the benches at four crossings of the specification's ranges, into `doc/records/crossings.md` |
+| `make driver-sweep` | the driver alone into its interstage at slow, into `doc/records/driver_sweep.md` |
+| `make twotone-sweep` | the two-tone sweep, into `doc/records/twotone_sweep.md` |
+| `make model-params` | the model bench at the four corners, writing `model/params/CORNER.svh` and the records of `build/model/` |
+| `make touchstone` | the sparam bench at the four corners, into `build/touchstone/sikpa_CORNER.s2p` |
+| `make plots` | the datasheet's plots in `doc/plots/`, from the two targets above |
+| `make sequencer-png` | the stock ORFS flow on the sequencer into `build/flow/`, and `doc/sequencer_routed.png` |
+| `make layout-png` | `doc/layout_core.png` |
+
+`doc/results.py` writes the results tables of this file and of the datasheet from one run's
+`values.csv`.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45,
-Icarus Verilog, Yosys, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Python
-needs numpy, scipy and scikit-rf (`requirements.txt`). The last line of `signoff run` is its
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the pending list.
-
-One `.ci/run` on a clean clone with an empty HOME took 21 min 17 s on 8 cores: the amplifier's rows
-920 s, its three planted faults 207 s, and the core's DRC, LVS, extraction and corewake about 80 s.
+Icarus Verilog, Yosys, OpenROAD with the ORFS flow under `$FLOW_HOME`, KLayout, Magic and Netgen,
+and the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy, scipy, scikit-rf, matplotlib and
+Pillow (`requirements.txt`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list.

@@ -193,3 +193,74 @@ KLayout stopped in the kit's PCell library with "No such file or directory:
 each preprocessed PCell module to a fixed name in the temporary folder and deletes it after loading,
 and two faults' copies were building their layouts at the same moment. `make layout` now gives
 KLayout a temporary folder inside the build.
+
+## Model: drive steps need time to settle
+The model's AM-AM points come from stepped-drive transients, and a level read too early shows too
+little compression. A constant drive at slow (-10.5 dBm available, scratch deck of the model bench)
+gave 7.63 dBm out after 0.3 ns, 7.47 dBm after 1 ns and 7.44 dBm from 2 ns on. With 0.5 ns levels
+the model's OP1dB sat 0.17 dB above the compress bench, and with 1 ns levels 0.06 dB above. The
+model bench now holds each of its six levels for 60 cycles and reads the last 30, in two 3 ns
+transients run side by side.
+
+## Model: fixed drive levels fell short at fast
+With the levels at fixed linear output powers (-8 to 13 dBm), the top level compressed 2.85 dB at
+slow but only 1.43 dB at fast (model bench, first runs at both corners), so the fit at fast was
+extrapolating its 1 dB point. The levels now follow an estimate of the 1 dB point that rises
+0.44 dB per dB of S21, and the top level compresses 2.06 to 2.52 dB at every corner.
+
+## Model: the wake is not a smooth curve
+At slow the driver current reaches 0.98 of its settled value 18 ns after bias_en, dips to 0.855 at
+26 ns as the output stage draws on the shared bias, and is back within 5% only at 33 ns (model
+bench at slow). A fitted exponential would miss that dip, which sets the 5% wake time, so the
+model carries each stage current as a table with 1 ns points.
+
+## Model: Icarus refuses table parameters
+Icarus 13 stops on unpacked array parameters ("sorry: unpacked array parameters are not supported
+yet"). The wake tables in model/params/ are real array variables initialised at their declaration,
+which both Icarus and Verilator accept.
+
+## Model fault: most slips barely moved OP1dB
+OP1dB at slow is set by the output stage's collector headroom. On patched copies at slow (model
+bench; the unfaulted model OP1dB is 7.64 dBm) an interstage DC block drawn at 15.5 um gave
+7.17 dBm with S21 down to 14.69 dB, an output feed rsil drawn 36 um long 7.14 dBm, and an output
+stub of 160.1 um in place of 106.1 um 7.54 dBm. Only a drop of about 0.9 V on the feed moves it
+below 6 dBm, so the planted fault output_feed draws that feed in rppd instead of rsil (model OP1dB
+-8.66 dBm).
+
+## Sequencer flow: the power grid needs a larger core
+The first flow run with CORE_UTILIZATION = 20 stopped in floorplan with PDN-0185. The platform's
+grid needs more than the 49 um core that 20% gives for 590 um2 of cells, because of its TopMetal2
+straps. The die is now set to 120 um square with an 85 um core, about 10% used.
+
+## Sequencer flow: density rules on a small block
+The flow's KLayout DRC finds 15 markers on the routed block, all from the deck's density rules
+(global Activ, GatPoly and metal density, and coverage over 800 um tiles). The flow's metal fill
+(USE_FILL = 1) cleared only TopMetal1 and TopMetal2 and left 13, and the flow has no Activ or GatPoly
+fill. A 120 um block inside its power ring cannot reach 35% global density, so these markers are
+counted apart from route_violations, in the stretch row sequencer_density, and fill is left to the
+chip.
+
+## Sequencer testbench: EN falling one edge before bias_en
+The testbench first expected bias_en to stay low when EN fell one clock edge before bias_en was due,
+and reported a failure at 2755 ns. bias_en is taken from en_meta, so an EN fall after en_meta has
+sampled it still gives a one-cycle bias_en pulse, with cb_en held two cycles longer, which keeps
+the order. Only EN falls that reach en_meta in time are now expected to stop the next output.
+
+## Sequencer testbench: a vvp error with a clean summary
+A `case` on a string task argument made vvp print "VVP ERROR: %cmp/u operand width mismatch" while
+it still exited 0 with a clean summary line. The testbench now passes flags instead of strings, and
+the seqtest script fails any run whose log holds an ERROR or watchdog line.
+
+## Plots: records out of step with their run
+During a model-params rerun, build/model/CORNER/ still held the records of an earlier good run while
+the run folder held a rerun that had failed, so the plots would have named a run that did not make
+their data. doc/plots/plots.py now compares each record with its copy in the run folder and fails
+on any difference.
+
+## Crossing ss_bcs: solver options made it worse
+At ss devices with bcs passives the standoff bench finds its awake operating point but not the
+asleep one that follows it, and the system bench finds no asleep operating point at all ("timestep
+too small" after gmin and source stepping). A try with `.option itl1=500 gminsteps=20 srcsteps=20`
+in both decks switched ngspice to spice3 gmin stepping, and then the awake operating point failed
+too (standoff and system at ss_bcs, scratch copies of both decks). The case stays listed on
+signoff/pending.
