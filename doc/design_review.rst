@@ -80,7 +80,9 @@ line says so, from a scratch copy of the project that is not kept.
      - compression missed at slow
      - The driver runs at 12 mA and the interstage presents it a resistive load near 50 ohm, so the
        output stage takes most of the compression budget.
-     - compress at slow. The driver-only drive sweep is not built yet and is listed as pending.
+     - compress at slow, and the driver-only drive sweep into its interstage (`make driver-sweep`,
+       doc/records/driver_sweep.md): driver P1dB 6.51 dBm, and 0.17 dB of driver compression at
+       6 dBm out.
    * - R9
      - A plain cmim bypass carries 20 to 25 pH and turns inductive above 15 GHz, which makes the
        common-base device a negative resistance; capacitance-only models hide it.
@@ -94,7 +96,9 @@ line says so, from a scratch copy of the project that is not kept.
    * - R10
      - A carrier from the end of the wake to 200 ns costs as much as 37 compression runs.
      - CI over its time aim
-     - The carrier starts at READY and the run ends 3 ns later.
+     - The carrier starts at READY and the run ends 3 ns later. The model bench fits from two
+       stepped-drive transients of 3 ns, run side by side, and the no-carrier wake run, and the
+       model's planted fault judges one row at slow alone.
      - The whole sign-off run is timed in the README.
    * - R11
      - In class A the efficiency at 6 dBm comes to about 6%.

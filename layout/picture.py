@@ -1,24 +1,28 @@
-# doc/layout_core.png, the top cell in the kit's colours
-# Drawn by `make layout-png`: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
+# GDS pictures in the kit's colours: doc/layout_core.png (`make layout-png`, under klayout -zz -r),
+# and the routed sequencer through flow/picture.py
 import os
 
-import pya
+try:
+    import pya as lay
+except ImportError:
+    import klayout.lay as lay
 
 SOURCE = "build/layout/sikpa_core.gds"
 TARGET = "doc/layout_core.png"
-COLOURS = os.path.join(os.environ["KLAYOUT_PATH"].split(":")[0], "tech", "sg13g2.lyp")
+COLOURS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 # fill-only and marker layers that hide the devices at this scale
 HIDDEN = {(51, 0), (24, 0), (52, 0), (63, 0), (46, 21), (1, 28), (8, 28), (10, 28), (30, 28), (50, 28), (67, 28), (126, 28)}
 
 
-def picture(source, target, width=1400):
-    view = pya.LayoutView()
+def picture(source, target, hidden, width):
+    """Draw the top cell of source into target; pin and label datatypes are always hidden."""
+    view = lay.LayoutView()
     view.load_layout(source, False)
     view.load_layer_props(COLOURS)
     view.max_hier()
     for layer in view.each_layer():
-        if (layer.source_layer, layer.source_datatype) in HIDDEN or layer.source_datatype in (2, 25):
+        if (layer.source_layer, layer.source_datatype) in hidden or layer.source_datatype in (2, 25):
             layer.visible = False
     view.set_config("background-color", "#ffffff")
     view.set_config("text-visible", "false")
@@ -29,4 +33,5 @@ def picture(source, target, width=1400):
     view.save_image(target, width, height)
 
 
-picture(SOURCE, TARGET)
+if __name__ in ("__main__", "pya"):
+    picture(SOURCE, TARGET, HIDDEN, 1400)

@@ -288,12 +288,17 @@ def plot_wake(model, output):
             *sources]
 
 
+HEADER = "# Written by doc/plots/plots.py: the runs that each plot in this folder was drawn from."
+
+
 def write_sources(path, blocks):
     """Replace the blocks of the plots just made and keep the others."""
     kept = {}
     if path.is_file():
         name = None
         for line in path.read_text().splitlines():
+            if line.startswith("#"):
+                continue
             if line and not line.startswith(" "):
                 name = line.split(":", 1)[0]
                 kept[name] = []
@@ -304,7 +309,7 @@ def write_sources(path, blocks):
     order = [f"{name}.png" for name in PLOTS]
     text = "\n".join(line for name in sorted(kept, key=lambda name: order.index(name) if name in order else len(order))
                      for line in kept[name])
-    path.write_text(text + "\n")
+    path.write_text(f"{HEADER}\n{text}\n")
 
 
 def main():
