@@ -262,5 +262,7 @@ At ss devices with bcs passives the standoff bench finds its awake operating poi
 asleep one that follows it, and the system bench finds no asleep operating point at all ("timestep
 too small" after gmin and source stepping). A try with `.option itl1=500 gminsteps=20 srcsteps=20`
 in both decks switched ngspice to spice3 gmin stepping, and then the awake operating point failed
-too (standoff and system at ss_bcs, scratch copies of both decks). The case stays listed on
-signoff/pending.
+too (standoff and system at ss_bcs, scratch copies of both decks). A second try with
+`.option rshunt=1e12` left both as they were: the asleep operating point still fails, with ngspice
+naming the driver's lower HBT (xdut.xdriver.xq1a) and its self-heating model reporting a NaN power.
+The case stays listed on signoff/pending.
