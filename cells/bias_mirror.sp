@@ -1,5 +1,5 @@
-* bias_mirror: hv PMOS copies of IREF, three npn13G2 references a stage, rppd ballast, wake kick
-.subckt bias_mirror iref pgate bias1 bias2 con coff bon boff vcc vss
+* bias_mirror: hv PMOS copies of IREF, low-density npn13G2 references, rppd ballast
+.subckt bias_mirror iref pgate bias1 bias2 con coff boff vcc vss
 
 * IREF input, always on
 xmn_in iref iref vss vss sg13_hv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u ; mirror unit, 100 uA at 0.3 V overdrive, 80 um2 for matching
@@ -19,45 +19,17 @@ xmp_cp0 copy_gate copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p
 xmp_cp1 copy_gate copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xmp_cp_off copy_gate con vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; parks the copy line at VCC
 
-* driver reference copies, 36 units
-xmp_copy1_00 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_01 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_02 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_03 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_04 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_05 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_06 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_07 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_08 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_09 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_10 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_11 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_12 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_13 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_14 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_15 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_16 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_17 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_18 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_19 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_20 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_21 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_22 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_23 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_24 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_25 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_26 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_27 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_28 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_29 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_30 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_31 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_32 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_33 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_34 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy1_35 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+* driver reference copies, 8 units
+xmp_copy1_0 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xmp_copy1_1 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xmp_copy1_2 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xmp_copy1_3 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xmp_copy1_4 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xmp_copy1_5 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xmp_copy1_6 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xmp_copy1_7 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 
-* output stage reference copies, 22 units
+* output stage reference copies, 12 units
 xmp_copy2_00 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xmp_copy2_01 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xmp_copy2_02 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
@@ -70,50 +42,33 @@ xmp_copy2_08 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p
 xmp_copy2_09 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xmp_copy2_10 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xmp_copy2_11 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy2_12 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy2_13 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy2_14 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy2_15 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy2_16 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy2_17 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy2_18 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy2_19 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy2_20 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_copy2_21 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 
-* References and ballast. Each base resistor is the ballast times the stage ratio plus 12 %
-* (driver) or 22 % (output stage). The extra drop lifts the stage by about the base current it
-* takes from its reference, so the stage currents stay centered for beta from 230 to 1900.
-* The kit gives every npn13G2 a 10 % area spread whatever its size, so each reference is three
-* devices. Against the ten driver devices that takes the ratio's spread from 10 % to 6.6 %, and
-* against the three output stage devices from 9.1 % to 8.2 %.
-xq_ref1a ref1 base1 vss vss npn13G2 Nx=1 ; driver density, 1.2 mA an emitter
-xq_ref1b ref1 base1 vss vss npn13G2 Nx=1
-xq_ref1c ref1 base1 vss vss npn13G2 Nx=1
+* References. Each runs below its stage's current density, so that biasing takes 2 mA rather
+* than a tenth of the stage current, and a low-density device also spreads less in Vbe. The rsil
+* emitter resistor makes up the Vbe step between the two densities, and its +3100 ppm/K follows
+* that step over temperature. Each base resistor is the ballast times the stage ratio plus an extra
+* drop, which lifts the stage by about the base current it takes from its reference.
+xq_ref1a ref1 base1 emit1 vss npn13G2 Nx=1 ; 0.4 mA, a third of the driver density
+xq_ref1b ref1 base1 emit1 vss npn13G2 Nx=1
+xr_emit1 emit1 vss vss rsil w=5u l=37.65u b=0 ; 55 ohm, 44 mV
 xc_speed1 ref1 base1 cap_cmim w=6u l=6u ; carries the base with the collector as the copy line comes up, so no reference conducts at a high Vce
-xr_base1a ref1 base1_tap vss rppd w=0.5u l=44.5u b=0 ; 26 k with the lower part, 3.6 times the ballast
-xr_base1b base1_tap base1 vss rppd w=0.5u l=5.5u b=0
-xr_ballast1a ref1 ballast1_tap vss rppd w=0.5u l=12.5u b=0 ; 7.2 k with the lower part, isolation and ballast for the driver base
-xr_ballast1b ballast1_tap bias1 vss rppd w=0.5u l=1.5u b=0
-xq_ref2a ref2 base2 vss vss npn13G2 Nx=1 ; output stage density, 0.8 mA an emitter
-xq_ref2b ref2 base2 vss vss npn13G2 Nx=1
-xq_ref2c ref2 base2 vss vss npn13G2 Nx=1
+xr_base1a ref1 base1_a vss rppd w=0.5u l=69.05u b=0 ; 213 k in six pieces, 21 times the ballast
+xr_base1b base1_a base1_b vss rppd w=0.5u l=69.05u b=0
+xr_base1c base1_b base1_c vss rppd w=0.5u l=69.05u b=0
+xr_base1d base1_c base1_d vss rppd w=0.5u l=69.05u b=0
+xr_base1e base1_d base1_e vss rppd w=0.5u l=69.05u b=0
+xr_base1f base1_e base1 vss rppd w=0.5u l=69.05u b=0
+xr_ballast1 ref1 bias1 vss rppd w=0.5u l=19.1u b=0 ; 10 k, isolation and ballast for the driver base
+xq_ref2a ref2 base2 emit2 vss npn13G2 Nx=1 ; 0.4 mA, half the output stage density
+xq_ref2b ref2 base2 emit2 vss npn13G2 Nx=1
+xq_ref2c ref2 base2 emit2 vss npn13G2 Nx=1
+xr_emit2 emit2 vss vss rsil w=5u l=9.44u b=0 ; 16 ohm, 19 mV
 xc_speed2 ref2 base2 cap_cmim w=8u l=8u
-xr_base2 ref2 base2 vss rppd w=0.5u l=100.8u b=0 ; 54 k, 12.2 times the ballast
-xr_ballast2 ref2 bias2 vss rppd w=0.5u l=8.3u b=0 ; 4.4 k, isolation and ballast for the output stage bases
-
-* Wake kick. For about 10 ns after bon rises, kick shorts the top of the driver's ballast and of
-* its reference's base resistor in the same proportion, so the driver base and its input plate
-* charge through 0.8 k instead of 7.2 k while the base current compensation still holds.
-xr_kick_delay bon kick_late vss rhigh w=0.5u l=30u b=0
-xc_kick_delay kick_late vss cap_cmim w=11.5u l=11.5u
-xmn_kick_reset kick_late boff vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmp_kick_a kick_mid boff vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmp_kick_b kick kick_late kick_mid vcc sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmn_kick_a kick boff vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmn_kick_b kick kick_late vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmn_kick_ballast1 ref1 kick ballast1_tap vss sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=5.3p pd=21.52u ps=31.06u
-xmn_kick_base1 ref1 kick base1_tap vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xr_base2a ref2 base2_a vss rppd w=0.5u l=75.25u b=0 ; 155 k in four pieces, 26 times the ballast
+xr_base2b base2_a base2_b vss rppd w=0.5u l=75.25u b=0
+xr_base2c base2_b base2_c vss rppd w=0.5u l=75.25u b=0
+xr_base2d base2_c base2 vss rppd w=0.5u l=75.25u b=0
+xr_ballast2 ref2 bias2 vss rppd w=0.5u l=11.38u b=0 ; 6 k, isolation and ballast for the output stage bases
 
 * power-down pull-downs
 * The references are released with con, the stage bases with bon.

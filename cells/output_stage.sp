@@ -2,10 +2,14 @@
 .subckt output_stage b c vcb mid e vss
 
 * lower devices, common emitter
-* 30 emitters at 0.8 mA each; split three ways so that each device spreads its own heat
-xq3a mid b e vss npn13G2 Nx=10
-xq3b mid b e vss npn13G2 Nx=10
-xq3c mid b e vss npn13G2 Nx=10
+* 30 emitters at 0.8 mA each, split six ways. The kit spreads every npn13G2's area by 10 %
+* whatever its Nx, so six devices halve the stage's share of the current spread against three.
+xq3a mid b e vss npn13G2 Nx=5
+xq3b mid b e vss npn13G2 Nx=5
+xq3c mid b e vss npn13G2 Nx=5
+xq3d mid b e vss npn13G2 Nx=5
+xq3e mid b e vss npn13G2 Nx=5
+xq3f mid b e vss npn13G2 Nx=5
 
 * upper devices, common base
 xq4a c vcb mid vss npn13G2 Nx=10

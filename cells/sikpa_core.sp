@@ -2,7 +2,7 @@
 .subckt sikpa_core b c e bias1 vcb1 mid1 vcc vddl vss iref cb_en bias_en
 
 xos b c vcb2 mid2 e vss output_stage
-xmirror iref pgate bias1 b con coff bon boff vcc vss bias_mirror
+xmirror iref pgate bias1 b con coff boff vcc vss bias_mirror
 xcascode pgate vcb1 vcb2 mid1 mid2 con coff bon boff vcc vss cascode_bias
 xswitch cb_en bias_en bias1 b con coff bon boff vddl vcc vss pd_switches
 

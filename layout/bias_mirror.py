@@ -1,53 +1,58 @@
-# bias_mirror: IREF mirror, copy array, npn13G2 references, ballast and wake kick
+# bias_mirror: IREF mirror, copy array, low-density npn13G2 references and ballast
 from draw import Cap, Npn, Res, Row, Tap, draw_rows, label, nmos, pmos
 
-PORTS = ["iref", "pgate", "bias1", "bias2", "con", "coff", "bon", "boff", "vcc", "vss"]
+PORTS = ["iref", "pgate", "bias1", "bias2", "con", "coff", "boff", "vcc", "vss"]
 
-# Copy array, one letter a unit: A drives ref1 (driver, 36 units), B drives ref2 (output stage,
-# 22 units), C is the copy line's own diode (2 units). The middle row reads the same both ways
-# and the outer rows are each other's mirror, so all three letters share the array's centre.
-OUTER = "ABAABABAABAABABAABAB"
-MIDDLE = "ABAABAABACCABAABAABA"
+# Copy array, one letter a unit: A drives ref1 (driver, 8 units), B drives ref2 (output stage,
+# 12 units), C is the copy line's own diode (2 units). Both rows read the same both ways, so all
+# three letters share the array's centre; the taps split each row 4-3-4 about that centre.
+COPIES = "BABABCBABAB"
+GROUPS = (4, 3, 4)
 DRAINS = {"A": "ref1", "B": "ref2", "C": "copy_gate"}
 UNIT = dict(w=20, l=1, ng=2)
 
 
-def copy_row(pattern, group=4):
-    """Units with a dummy at each end and an n-well tap after every group of four."""
+def copy_row(pattern):
     supply = Tap("ntap1", "vcc")
     dummy = pmos("vcc", "vcc", "vcc", **UNIT)
-    items = [supply, dummy]
-    for start in range(0, len(pattern), group):
-        if start:
+    items, start = [supply, dummy], 0
+    for number, size in enumerate(GROUPS):
+        if number:
             items.append(supply)
-        items += [pmos(DRAINS[letter], "copy_gate", "vcc", **UNIT) for letter in pattern[start:start + group]]
+        items += [pmos(DRAINS[letter], "copy_gate", "vcc", **UNIT) for letter in pattern[start:start + size]]
+        start += size
     return Row(items + [dummy, supply], well="vcc")
 
 
+def long_row(*pieces):
+    return Row([Res("rppd", bottom, top, 0.5, length, lying=True) for bottom, top, length in pieces], gap=2.0, thick=False)
+
+
 def build(layout):
-    assert MIDDLE == MIDDLE[::-1], "the middle copy row must be symmetric"
+    assert COPIES == COPIES[::-1] and sum(GROUPS) == len(COPIES), "the copy rows must be symmetric"
     cell = layout.create_cell("bias_mirror")
     ground, supply = Tap("ptap1", "vss"), Tap("ntap1", "vcc")
     mirror = dict(w=40, l=2, ng=4)
+    base1 = ["ref1", "base1_a", "base1_b", "base1_c", "base1_d", "base1_e", "base1"]
+    base2 = ["ref2", "base2_a", "base2_b", "base2_c", "base2"]
     rows = [
-        # long resistors, lying, and the kick delay
-        Row([Res("rppd", "ref2", "base2", 0.5, 100.8, lying=True)], thick=False),
-        Row([Res("rppd", "ref1", "base1_tap", 0.5, 44.5, lying=True), Res("rhigh", "bon", "kick_late", 0.5, 30, lying=True),
-             Cap("kick_late", "vss", 11.5, 11.5)], gap=2.0, thick=False),
+        # base resistors of the references, lying
+        long_row((base1[0], base1[1], 69.05), (base1[1], base1[2], 69.05)),
+        long_row((base1[2], base1[3], 69.05), (base1[3], base1[4], 69.05)),
+        long_row((base1[4], base1[5], 69.05), (base1[5], base1[6], 69.05)),
+        long_row((base2[0], base2[1], 75.25), (base2[1], base2[2], 75.25)),
+        long_row((base2[2], base2[3], 75.25), (base2[3], base2[4], 75.25)),
 
         # references at the row ends: ref1 towards the driver, ref2 towards the output stage
-        Row([ground, Npn("ref1", "base1", "vss"), Npn("ref1", "base1", "vss"), Npn("ref1", "base1", "vss"),
-             Cap("ref1", "base1", 6, 6), Res("rppd", "base1_tap", "base1", 0.5, 5.5),
-             Res("rppd", "ref1", "ballast1_tap", 0.5, 12.5), Res("rppd", "ballast1_tap", "bias1", 0.5, 1.5), ground,
-             Res("rppd", "ref2", "bias2", 0.5, 8.3), Cap("ref2", "base2", 8, 8),
-             Npn("ref2", "base2", "vss"), Npn("ref2", "base2", "vss"), Npn("ref2", "base2", "vss"), ground], thick=False),
+        Row([ground, Npn("ref1", "base1", "emit1"), Npn("ref1", "base1", "emit1"), Res("rsil", "emit1", "vss", 5, 37.65),
+             Cap("ref1", "base1", 6, 6), Res("rppd", "ref1", "bias1", 0.5, 19.1), ground,
+             Res("rppd", "ref2", "bias2", 0.5, 11.38), Cap("ref2", "base2", 8, 8), Res("rsil", "emit2", "vss", 5, 9.44),
+             Npn("ref2", "base2", "emit2"), Npn("ref2", "base2", "emit2"), Npn("ref2", "base2", "emit2"), ground], thick=False),
 
-        # switches, pull-downs and the kick
+        # switches and pull-downs
         Row([ground, nmos("pgate", "con", "pg_sink", 4), nmos("copy_gate", "con", "cp_sink", 16, ng=2),
              nmos("ref1", "coff", "vss", 2), nmos("ref2", "coff", "vss", 2),
-             nmos("bias1", "boff", "vss", 2), nmos("bias2", "boff", "vss", 2), ground,
-             nmos("kick_late", "boff", "vss", 1), nmos("kick", "boff", "vss", 1), nmos("kick", "kick_late", "vss", 1),
-             nmos("ref1", "kick", "ballast1_tap", 20, ng=4), nmos("ref1", "kick", "base1_tap", 4), ground]),
+             nmos("bias1", "boff", "vss", 2), nmos("bias2", "boff", "vss", 2), ground]),
 
         # IREF mirror: input, pgate and copy-line units about a centre tap, dummies at the ends
         Row([ground, nmos("vss", "vss", "vss", **mirror),
@@ -56,12 +61,11 @@ def build(layout):
              nmos("vss", "vss", "vss", **mirror), ground]),
 
         # PMOS copy array
-        copy_row(OUTER), copy_row(MIDDLE), copy_row(OUTER[::-1]),
+        copy_row(COPIES), copy_row(COPIES),
 
-        # pgate unit, parking switches and the kick's pull-up
+        # pgate unit and parking switches
         Row([supply, pmos("pgate", "pgate", "vcc", 20, l=0.5, ng=2), pmos("pgate", "con", "vcc", 2),
-             pmos("copy_gate", "con", "vcc", 2), pmos("kick_mid", "boff", "vcc", 2), pmos("kick", "kick_late", "kick_mid", 2),
-             supply], well="vcc"),
+             pmos("copy_gate", "con", "vcc", 2), supply], well="vcc"),
     ]
     spots = draw_rows(cell, rows, widths={"vss": 0.6, "vcc": 2.0, "ref1": 1.2, "ref2": 1.2})
     for port in PORTS:

@@ -1,19 +1,23 @@
-# output_stage: three npn13G2 cascode columns with their base bypass
+# output_stage: three npn13G2 cascode columns, two lower devices under each upper one, with the base bypass
 from draw import cuts, device, label, place, rect, stack
 
-PITCH = 29.0  # column pitch
 CHANNEL = 4.5  # base feed and stopper left of each column
-GAP = 0.6  # between the device rings of the lower and upper rows
+GAP = 0.6  # between device rings
 
-# npn13G2 (Nx = 10) in its own coordinates
+# npn13G2 in its own coordinates: upper (Nx = 10) and lower (Nx = 5)
 LEFT, RIGHT, BOTTOM, TOP = -3.35, 20.0, -3.33, 3.78
-EMITTER = (-0.925, -0.785, 17.575, 0.77)
 BAR_LEFT, BAR_RIGHT = -0.925, 17.575
+LOWER_RIGHT = 10.75
+LOWER_EMITTER = (-0.925, -0.785, 8.325, 0.77)
+LOWER_BAR_RIGHT = 8.325
+LOWER_PITCH = LOWER_RIGHT - LEFT + GAP  # the two lower devices of a column
+PITCH = CHANNEL + LOWER_PITCH + LOWER_RIGHT - LEFT + GAP  # column pitch
 
 
 def build(layout):
     cell = layout.create_cell("output_stage")
     npn = device(layout, "npn13G2", Nx=10)
+    half = device(layout, "npn13G2", Nx=5)
     stopper = device(layout, "rsil", w="2u", l="1u")
     plate = device(layout, "rfcmim", w="10u", l="10u", wfeed="5u")
 
@@ -22,29 +26,32 @@ def build(layout):
     band = (upper_y + 1.3, upper_y + 7.3)  # collector band
     feed = (upper_y + 7.9, upper_y + 8.7)  # vcb strap
     plate_y = feed[1] + 0.6 + 5.63
-    width = 2 * PITCH + CHANNEL + RIGHT - LEFT
+    width = 2 * PITCH + CHANNEL + LOWER_PITCH + LOWER_RIGHT - LEFT
     ground_y = plate_y + 13.6
 
     for column in range(3):
         x0 = column * PITCH
         device_x = x0 + CHANNEL - LEFT
-        lower = place(cell, npn, device_x, lower_y)
         upper = place(cell, npn, device_x, upper_y)
+        for pair in range(2):
+            lower = place(cell, half, device_x + pair * LOWER_PITCH, lower_y)
 
-        # lower base down to the b bus below the row
-        rect(cell, "M1", *lower.box(-0.975, -1.6, 17.625, -1.02))
-        for end in (-0.975, 16.325):
-            rect(cell, "M1", *lower.box(end, BOTTOM - 1.9, end + 1.3, -1.02))
-            cuts(cell, "M1", *lower.box(end, BOTTOM - 1.9, end + 1.3, BOTTOM - 0.6))
+            # lower base down to the b bus below the row
+            rect(cell, "M1", *lower.box(-0.975, -1.6, LOWER_BAR_RIGHT + 0.05, -1.02))
+            for end in (-0.975, LOWER_BAR_RIGHT - 1.25):
+                rect(cell, "M1", *lower.box(end, BOTTOM - 1.9, end + 1.3, -1.02))
+                cuts(cell, "M1", *lower.box(end, BOTTOM - 1.9, end + 1.3, BOTTOM - 0.6))
 
-        # lower emitter up to the e strap
-        cuts(cell, "M2", *lower.box(*EMITTER))
+            # lower emitter up to the e strap
+            cuts(cell, "M2", *lower.box(*LOWER_EMITTER))
 
-        # middle node: lower collector to upper emitter in one Metal2 sheet
-        rect(cell, "M1", *lower.box(BAR_LEFT, 1.01, BAR_RIGHT, 2.9))
-        cuts(cell, "M1", *lower.box(BAR_LEFT, 1.3, BAR_RIGHT, 2.9))
-        rect(cell, "M2", *lower.box(BAR_LEFT, 1.3, BAR_RIGHT, 2.9))
-        rect(cell, "M2", lower.at(BAR_LEFT, 0)[0], lower_y + 1.3, lower.at(BAR_RIGHT, 0)[0], upper_y + 0.77)
+            # lower collector onto the middle node sheet
+            rect(cell, "M1", *lower.box(BAR_LEFT, 1.01, LOWER_BAR_RIGHT, 2.9))
+            cuts(cell, "M1", *lower.box(BAR_LEFT, 1.3, LOWER_BAR_RIGHT, 2.9))
+            rect(cell, "M2", *lower.box(BAR_LEFT, 1.3, LOWER_BAR_RIGHT, 2.9))
+
+        # middle node: both lower collectors to the upper emitter in one Metal2 sheet
+        rect(cell, "M2", device_x + BAR_LEFT, lower_y + 1.3, device_x + LOWER_PITCH + LOWER_BAR_RIGHT, upper_y + 0.77)
 
         # upper base out to the feed channel; a narrow strap keeps it off the middle node sheet
         rect(cell, "M1", x0 + 0.5, upper_y - 2.4, device_x - 0.975, upper_y - 1.02)
