@@ -50,25 +50,25 @@ xmp_copy2_11 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p
 * drop, which lifts the stage by about the base current it takes from its reference.
 xq_ref1a ref1 base1 emit1 vss npn13G2 Nx=1 ; 0.4 mA, a third of the driver density
 xq_ref1b ref1 base1 emit1 vss npn13G2 Nx=1
-xr_emit1 emit1 vss vss rsil w=5u l=37.65u b=0 ; 55 ohm, 44 mV
+xr_emit1 emit1 vss vss rsil w=5u l=37.31u b=0 ; 54 ohm, 41 mV
 xc_speed1 ref1 base1 cap_cmim w=6u l=6u ; carries the base with the collector as the copy line comes up, so no reference conducts at a high Vce
-xr_base1a ref1 base1_a vss rppd w=0.5u l=69.05u b=0 ; 213 k in six pieces, 21 times the ballast
-xr_base1b base1_a base1_b vss rppd w=0.5u l=69.05u b=0
-xr_base1c base1_b base1_c vss rppd w=0.5u l=69.05u b=0
-xr_base1d base1_c base1_d vss rppd w=0.5u l=69.05u b=0
-xr_base1e base1_d base1_e vss rppd w=0.5u l=69.05u b=0
-xr_base1f base1_e base1 vss rppd w=0.5u l=69.05u b=0
+xr_base1a ref1 base1_a vss rppd w=0.5u l=68.24u b=0 ; 211 k in six pieces, 21 times the ballast
+xr_base1b base1_a base1_b vss rppd w=0.5u l=68.24u b=0
+xr_base1c base1_b base1_c vss rppd w=0.5u l=68.24u b=0
+xr_base1d base1_c base1_d vss rppd w=0.5u l=68.24u b=0
+xr_base1e base1_d base1_e vss rppd w=0.5u l=68.24u b=0
+xr_base1f base1_e base1 vss rppd w=0.5u l=68.24u b=0
 xr_ballast1 ref1 bias1 vss rppd w=0.5u l=19.1u b=0 ; 10 k, isolation and ballast for the driver base
 xq_ref2a ref2 base2 emit2 vss npn13G2 Nx=1 ; 0.4 mA, half the output stage density
 xq_ref2b ref2 base2 emit2 vss npn13G2 Nx=1
 xq_ref2c ref2 base2 emit2 vss npn13G2 Nx=1
-xr_emit2 emit2 vss vss rsil w=5u l=9.44u b=0 ; 16 ohm, 19 mV
+xr_emit2 emit2 vss vss rsil w=5u l=10.5u b=0 ; 16 ohm, 19 mV
 xc_speed2 ref2 base2 cap_cmim w=8u l=8u
-xr_base2a ref2 base2_a vss rppd w=0.5u l=75.25u b=0 ; 155 k in four pieces, 26 times the ballast
-xr_base2b base2_a base2_b vss rppd w=0.5u l=75.25u b=0
-xr_base2c base2_b base2_c vss rppd w=0.5u l=75.25u b=0
-xr_base2d base2_c base2 vss rppd w=0.5u l=75.25u b=0
-xr_ballast2 ref2 bias2 vss rppd w=0.5u l=11.38u b=0 ; 6 k, isolation and ballast for the output stage bases
+xr_base2a ref2 base2_a vss rppd w=0.5u l=64.45u b=0 ; 133 k in four pieces, 26 times the ballast
+xr_base2b base2_a base2_b vss rppd w=0.5u l=64.45u b=0
+xr_base2c base2_b base2_c vss rppd w=0.5u l=64.45u b=0
+xr_base2d base2_c base2 vss rppd w=0.5u l=64.45u b=0
+xr_ballast2 ref2 bias2 vss rppd w=0.5u l=9.85u b=0 ; 5.2 k, isolation and ballast for the output stage bases
 
 * power-down pull-downs
 * The references are released with con, the stage bases with bon.

@@ -5,10 +5,9 @@
 * of the target node over temperature.
 xmp_stack_on stack_top pulldown_gate vcc vcc sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; on the slow pull-down gate, so the Vbe node stays up while the bases fall
 xr_top stack_top target vss rhigh w=2u l=3.7u b=0 ; 2.7 k, sets the 0.5 VCC slope with the bottom string
-xmp_inject0 target pgate vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u ; four pgate units, 400 uA, half of it for the replica
+xmp_inject0 target pgate vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u ; three pgate units, 300 uA, a third of it for the replica
 xmp_inject1 target pgate vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xmp_inject2 target pgate vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_inject3 target pgate vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xr_bottom target stack_mid vss rppd w=1u l=5.75u b=0 ; 1.55 k, trims the VCB level
 xr_warm stack_mid vbe vss rsil w=1u l=110u b=0 ; 0.76 k of rsil, its +3100 ppm/K is the temperature trim
 xq_stack vbe vbe vss vss npn13G2 Nx=1 ; one-Vbe node, about 0.3 mA
@@ -38,11 +37,9 @@ xc_pulldown pulldown_gate vss cap_cmim w=11.5u l=11.5u ; 0.2 pF
 xmn_pulldown_reset pulldown_gate con vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * VGS replica
-xmp_replica follower_gate follower_gate target vcc sg13_hv_pmos w=80u l=0.5u ng=4 ad=15.2p as=21.2p pd=81.52u ps=122.1u ; twice a follower at twice its current, n-well on VCC like the followers
-xmn_rsink0 follower_gate nbias vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; four units, 200 uA, also slews the gate at wake
+xmp_replica follower_gate follower_gate target vcc sg13_hv_pmos w=40u l=0.5u ng=2 ad=7.6p as=13.6p pd=40.76u ps=81.36u ; a follower at its current, n-well on VCC like the followers
+xmn_rsink0 follower_gate nbias vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; two units, 100 uA, also slews the gate at wake
 xmn_rsink1 follower_gate nbias vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xmn_rsink2 follower_gate nbias vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xmn_rsink3 follower_gate nbias vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 xmp_gate_off follower_gate con vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; follower gate to VCC asleep
 
 * Driver cascode base. The follower runs at a fixed 100 uA and the NMOS shunt takes the rest
@@ -70,9 +67,9 @@ xmn_fsink2_0 shunt_gate2 nbias vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.
 xmn_fsink2_1 shunt_gate2 nbias vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 xmn_shunt2 vcb2 shunt_gate2 vss vss sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; takes the pull-up and boost current above 100 uA
 xmn_shunt_off2 shunt_gate2 coff vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmp_pullup2_0 vcb2 pgate vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u ; three pgate units, 300 uA, covers 100 uA follower and 104 uA base current at slow
+xmp_pullup2_0 vcb2 pgate vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u ; two and a half pgate units, 250 uA, covers 100 uA follower and 91 uA base current at slow
 xmp_pullup2_1 vcb2 pgate vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xmp_pullup2_2 vcb2 pgate vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xmp_pullup2_2 vcb2 pgate vcc vcc sg13_hv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xr_boost2 vcc boost_top2 vss rppd w=2u l=7u b=0 ; 0.94 k
 xmn_boost2 boost_top2 boost vcb2 vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u ; source follower, stops near VCC - 0.9 V
 xr_bypass2 vcb2 bypass2 vss rppd w=2u l=3u b=0 ; 420 ohm feed

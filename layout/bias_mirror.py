@@ -37,16 +37,16 @@ def build(layout):
     base2 = ["ref2", "base2_a", "base2_b", "base2_c", "base2"]
     rows = [
         # base resistors of the references, lying
-        long_row((base1[0], base1[1], 69.05), (base1[1], base1[2], 69.05)),
-        long_row((base1[2], base1[3], 69.05), (base1[3], base1[4], 69.05)),
-        long_row((base1[4], base1[5], 69.05), (base1[5], base1[6], 69.05)),
-        long_row((base2[0], base2[1], 75.25), (base2[1], base2[2], 75.25)),
-        long_row((base2[2], base2[3], 75.25), (base2[3], base2[4], 75.25)),
+        long_row((base1[0], base1[1], 68.24), (base1[1], base1[2], 68.24)),
+        long_row((base1[2], base1[3], 68.24), (base1[3], base1[4], 68.24)),
+        long_row((base1[4], base1[5], 68.24), (base1[5], base1[6], 68.24)),
+        long_row((base2[0], base2[1], 64.45), (base2[1], base2[2], 64.45)),
+        long_row((base2[2], base2[3], 64.45), (base2[3], base2[4], 64.45)),
 
         # references at the row ends: ref1 towards the driver, ref2 towards the output stage
-        Row([ground, Npn("ref1", "base1", "emit1"), Npn("ref1", "base1", "emit1"), Res("rsil", "emit1", "vss", 5, 37.65),
+        Row([ground, Npn("ref1", "base1", "emit1"), Npn("ref1", "base1", "emit1"), Res("rsil", "emit1", "vss", 5, 37.31),
              Cap("ref1", "base1", 6, 6), Res("rppd", "ref1", "bias1", 0.5, 19.1), ground,
-             Res("rppd", "ref2", "bias2", 0.5, 11.38), Cap("ref2", "base2", 8, 8), Res("rsil", "emit2", "vss", 5, 9.44),
+             Res("rppd", "ref2", "bias2", 0.5, 9.85), Cap("ref2", "base2", 8, 8), Res("rsil", "emit2", "vss", 5, 10.5),
              Npn("ref2", "base2", "emit2"), Npn("ref2", "base2", "emit2"), Npn("ref2", "base2", "emit2"), ground], thick=False),
 
         # switches and pull-downs

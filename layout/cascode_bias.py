@@ -23,7 +23,7 @@ def build(layout):
 
         # NMOS: nbias units with dummies at the row ends, then the switches
         Row([ground, nmos("vss", "vss", "vss", **sink), nmos("nbias", "nbias", "vss", **sink),
-             *(nmos("follower_gate", "nbias", "vss", **sink) for _ in range(4)),
+             *(nmos("follower_gate", "nbias", "vss", **sink) for _ in range(2)),
              ground,
              nmos("shunt_gate1", "nbias", "vss", **sink), nmos("shunt_gate1", "nbias", "vss", **sink),
              nmos("shunt_gate2", "nbias", "vss", **sink), nmos("shunt_gate2", "nbias", "vss", **sink),
@@ -41,15 +41,14 @@ def build(layout):
 
         # PMOS: pgate copies in one row with dummies at its ends, then the replica with its followers
         Row([supply, pmos("vcc", "vcc", "vcc", **unit),
-             pmos("vcb2", "pgate", "vcc", **unit), pmos("vcb1", "pgate", "vcc", **unit),
-             *(pmos("target", "pgate", "vcc", **unit) for _ in range(2)),
-             supply, pmos("vcb2", "pgate", "vcc", **unit), pmos("nbias", "pgate", "vcc", **unit), supply,
+             pmos("vcb2", "pgate", "vcc", **unit), pmos("vcb1", "pgate", "vcc", **unit), pmos("target", "pgate", "vcc", **unit),
+             supply, pmos("vcb2", "pgate", "vcc", 10, l=0.5), pmos("nbias", "pgate", "vcc", **unit), supply,
              *(pmos("target", "pgate", "vcc", **unit) for _ in range(2)),
              pmos("vcb1", "pgate", "vcc", **unit), pmos("vcb2", "pgate", "vcc", **unit),
              pmos("vcc", "vcc", "vcc", **unit), supply,
              pmos("stack_top", "pulldown_gate", "vcc", 10, ng=2), supply], well="vcc"),
         Row([supply, pmos("shunt_gate1", "follower_gate", "vcb1", 40, l=0.5, ng=2),
-             pmos("follower_gate", "follower_gate", "target", 80, l=0.5, ng=4),
+             pmos("follower_gate", "follower_gate", "target", 40, l=0.5, ng=2),
              pmos("shunt_gate2", "follower_gate", "vcb2", 40, l=0.5, ng=2), supply,
              pmos("follower_gate", "con", "vcc", 4),
              pmos("boost_n", "con", "vcc", 2), pmos("boost_n", "boff", "vcc", 2), pmos("boost", "boost_n", "vcc", 8, ng=2),
