@@ -1,4 +1,4 @@
-* bias_mirror: hv PMOS copies of IREF, low-density npn13G2 references, rppd ballast
+* bias_mirror: hv PMOS copies of IREF, low-density npn13G2 references, rppd ballast, start kick
 .subckt bias_mirror iref pgate bias1 bias2 con coff boff vcc vss
 
 * IREF input, always on
@@ -51,24 +51,37 @@ xmp_copy2_11 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p
 xq_ref1a ref1 base1 emit1 vss npn13G2 Nx=1 ; 0.4 mA, a third of the driver density
 xq_ref1b ref1 base1 emit1 vss npn13G2 Nx=1
 xr_emit1 emit1 vss vss rsil w=5u l=37.31u b=0 ; 54 ohm, 41 mV
-xc_speed1 ref1 base1 cap_cmim w=6u l=6u ; carries the base with the collector as the copy line comes up, so no reference conducts at a high Vce
 xr_base1a ref1 base1_a vss rppd w=0.5u l=68.24u b=0 ; 211 k in six pieces, 21 times the ballast
 xr_base1b base1_a base1_b vss rppd w=0.5u l=68.24u b=0
 xr_base1c base1_b base1_c vss rppd w=0.5u l=68.24u b=0
 xr_base1d base1_c base1_d vss rppd w=0.5u l=68.24u b=0
 xr_base1e base1_d base1_e vss rppd w=0.5u l=68.24u b=0
 xr_base1f base1_e base1 vss rppd w=0.5u l=68.24u b=0
+xc_speed1 ref1 base1 cap_cmim w=5u l=5u ; carries the base with the collector as the start kick ends
 xr_ballast1 ref1 bias1 vss rppd w=0.5u l=19.1u b=0 ; 10 k, isolation and ballast for the driver base
 xq_ref2a ref2 base2 emit2 vss npn13G2 Nx=1 ; 0.4 mA, half the output stage density
 xq_ref2b ref2 base2 emit2 vss npn13G2 Nx=1
 xq_ref2c ref2 base2 emit2 vss npn13G2 Nx=1
 xr_emit2 emit2 vss vss rsil w=5u l=10.5u b=0 ; 16 ohm, 19 mV
-xc_speed2 ref2 base2 cap_cmim w=8u l=8u
 xr_base2a ref2 base2_a vss rppd w=0.5u l=64.45u b=0 ; 133 k in four pieces, 26 times the ballast
 xr_base2b base2_a base2_b vss rppd w=0.5u l=64.45u b=0
 xr_base2c base2_b base2_c vss rppd w=0.5u l=64.45u b=0
 xr_base2d base2_c base2 vss rppd w=0.5u l=64.45u b=0
+xc_speed2 ref2 base2 cap_cmim w=5u l=5u
 xr_ballast2 ref2 bias2 vss rppd w=0.5u l=9.85u b=0 ; 5.2 k, isolation and ballast for the output stage bases
+
+* Start kick. For about 10 ns after con rises, start shorts both reference base resistors, so
+* each reference starts as a plain diode and none conducts at a high Vce while its base catches
+* up. The kick is over well before bias_en, 20 ns after cb_en.
+xr_start_delay con start_late vss rhigh w=0.5u l=30u b=0 ; 98 k
+xc_start_delay start_late vss cap_cmim w=11.5u l=11.5u ; 0.2 pF
+xmn_start_reset start_late coff vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmp_start_a start_mid coff vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_start_b start start_late start_mid vcc sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmn_start_a start coff vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn_start_b start start_late vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn_start1 ref1 start base1 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmn_start2 ref2 start base2 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * power-down pull-downs
 * The references are released with con, the stage bases with bon.

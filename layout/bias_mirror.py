@@ -1,4 +1,4 @@
-# bias_mirror: IREF mirror, copy array, low-density npn13G2 references and ballast
+# bias_mirror: IREF mirror, copy array, low-density npn13G2 references, ballast and start kick
 from draw import Cap, Npn, Res, Row, Tap, draw_rows, label, nmos, pmos
 
 PORTS = ["iref", "pgate", "bias1", "bias2", "con", "coff", "boff", "vcc", "vss"]
@@ -45,14 +45,16 @@ def build(layout):
 
         # references at the row ends: ref1 towards the driver, ref2 towards the output stage
         Row([ground, Npn("ref1", "base1", "emit1"), Npn("ref1", "base1", "emit1"), Res("rsil", "emit1", "vss", 5, 37.31),
-             Cap("ref1", "base1", 6, 6), Res("rppd", "ref1", "bias1", 0.5, 19.1), ground,
-             Res("rppd", "ref2", "bias2", 0.5, 9.85), Cap("ref2", "base2", 8, 8), Res("rsil", "emit2", "vss", 5, 10.5),
+             Cap("ref1", "base1", 5, 5), Res("rppd", "ref1", "bias1", 0.5, 19.1), ground,
+             Res("rppd", "ref2", "bias2", 0.5, 9.85), Cap("ref2", "base2", 5, 5), Res("rsil", "emit2", "vss", 5, 10.5),
              Npn("ref2", "base2", "emit2"), Npn("ref2", "base2", "emit2"), Npn("ref2", "base2", "emit2"), ground], thick=False),
 
-        # switches and pull-downs
+        # switches, pull-downs and the start kick
         Row([ground, nmos("pgate", "con", "pg_sink", 4), nmos("copy_gate", "con", "cp_sink", 16, ng=2),
              nmos("ref1", "coff", "vss", 2), nmos("ref2", "coff", "vss", 2),
-             nmos("bias1", "boff", "vss", 2), nmos("bias2", "boff", "vss", 2), ground]),
+             nmos("bias1", "boff", "vss", 2), nmos("bias2", "boff", "vss", 2), ground,
+             nmos("start_late", "coff", "vss", 1), nmos("start", "coff", "vss", 1), nmos("start", "start_late", "vss", 1),
+             nmos("ref1", "start", "base1", 2), nmos("ref2", "start", "base2", 2), ground]),
 
         # IREF mirror: input, pgate and copy-line units about a centre tap, dummies at the ends
         Row([ground, nmos("vss", "vss", "vss", **mirror),
@@ -63,9 +65,13 @@ def build(layout):
         # PMOS copy array
         copy_row(COPIES), copy_row(COPIES),
 
-        # pgate unit and parking switches
+        # start kick delay, away from the reference bases
+        Row([Res("rhigh", "con", "start_late", 0.5, 30, lying=True), Cap("start_late", "vss", 11.5, 11.5)], gap=2.0, thick=False),
+
+        # pgate unit, parking switches and the start kick's pull-up
         Row([supply, pmos("pgate", "pgate", "vcc", 20, l=0.5, ng=2), pmos("pgate", "con", "vcc", 2),
-             pmos("copy_gate", "con", "vcc", 2), supply], well="vcc"),
+             pmos("copy_gate", "con", "vcc", 2), pmos("start_mid", "coff", "vcc", 2), pmos("start", "start_late", "start_mid", 2),
+             supply], well="vcc"),
     ]
     spots = draw_rows(cell, rows, widths={"vss": 0.6, "vcc": 2.0, "ref1": 1.2, "ref2": 1.2})
     for port in PORTS:
