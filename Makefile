@@ -1,17 +1,33 @@
 # sikpa build, typical run and tests
-PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build lines seq typical test unit signoff twotone-sweep driver-sweep crossings layout layout-png clean
+# Python environment of the build, remade whenever requirements.txt changes. The benches that
+# signoff starts call python3 from the PATH, so the environment's bin is exported ahead of it.
+VENV := build/venv
+VENV_STAMP := $(VENV)/requirements.txt
+HOST_PATH := $(subst $(CURDIR)/$(VENV)/bin:,,$(PATH))
+export PATH := $(CURDIR)/$(VENV)/bin:$(HOST_PATH)
+PYTHON := python3
+
+.PHONY: all build venv lines seq typical test unit signoff twotone-sweep driver-sweep crossings layout layout-png clean
 
 all: build typical
 
-build: lines seq layout
+build: venv lines seq layout
+
+venv: $(VENV_STAMP)
+
+# python3 here is the host's, so that a half-made environment is never used to make the next one
+$(VENV_STAMP): requirements.txt
+	rm -rf $(VENV)
+	PATH='$(HOST_PATH)' python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --no-cache-dir -r requirements.txt
+	cp requirements.txt $@
 
 lines: build/cells/lines.sp
 
-build/cells/lines.sp: lines/lines.toml lines/scpw.py
+build/cells/lines.sp: lines/lines.toml lines/scpw.py | $(VENV_STAMP)
 	$(PYTHON) lines/scpw.py lines/lines.toml -o $@
 
 # sequencer: Icarus build for d_cosim, and the gate netlist on the kit's cells
@@ -25,7 +41,7 @@ build/seq/sequencer_synth.json: rtl/sequencer.sv rtl/synth.tcl
 	mkdir -p build/seq
 	yosys -q -l build/seq/sequencer_synth.log -c rtl/synth.tcl
 
-build/seq/sequencer_gates.sp: build/seq/sequencer_synth.json rtl/gates2spice.py
+build/seq/sequencer_gates.sp: build/seq/sequencer_synth.json rtl/gates2spice.py | $(VENV_STAMP)
 	$(PYTHON) rtl/gates2spice.py $< -o $@ --subckt sequencer_gates --ports clk rst_n en cb_en bias_en ready
 
 # typical run of the amplifier, with its table
@@ -96,7 +112,7 @@ touchstone: build
 	$(PYTHON) benches/touchstone.py build/touchstone/runs $(TOUCHSTONE_CORNERS) -o build/touchstone \
 		--config $(TOUCHSTONE_CONFIG)
 
-plots:
+plots: venv
 	$(PYTHON) doc/plots/plots.py
 
 # Real-number model: the model bench at each corner, two corners at a time, into build/model/CORNER/.
