@@ -16,6 +16,10 @@ rload rfout 0 50
 set wr_singlescale
 set wr_vecnames
 save v(rfsrc) v(rfout) v(ready) v(en)
-tran 0.2p 153.2n 0 10p
+* No maximum step is given, because ngspice would hold it through the whole run and the carrier
+* only runs in the last 3 ns. The clock and the bridges put breakpoints through the wake, and from
+* READY on the carrier holds the step down through the truncation error. The post script fails a
+* run with any step after READY longer than an eighth of a period.
+tran 3n 153.2n
 wrdata system.dat v(rfsrc) v(rfout) v(ready) v(en)
 .endc

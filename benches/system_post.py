@@ -13,6 +13,7 @@ from rfmeasure import MeasureError, gain_db, read_wrdata, tone  # noqa: E402
 CARRIER_HZ = 60e9
 SETTLE_S = 1e-9
 RUN_AFTER_READY_S = 3e-9
+POINTS_PER_PERIOD = 8
 
 
 def ready_time(time, ready):
@@ -34,6 +35,11 @@ def measure(path):
     ready = ready_time(time, data["v(ready)"])
     if time[-1] - ready < RUN_AFTER_READY_S * 0.97:
         raise MeasureError(f"READY rose at {ready * 1e9:.2f} ns, only {(time[-1] - ready) * 1e9:.2f} ns before the end of the run")
+    carrier = time >= ready
+    longest = numpy.max(numpy.diff(time[carrier]), initial=0.0)
+    if longest > 1 / (POINTS_PER_PERIOD * CARRIER_HZ):
+        raise MeasureError(f"a time step of {longest * 1e12:.2f} ps after READY is too coarse for the "
+                           f"{CARRIER_HZ / 1e9:g} GHz carrier (at most {1e12 / (POINTS_PER_PERIOD * CARRIER_HZ):.2f} ps)")
     start = ready + SETTLE_S
     source = abs(tone(time, data["v(rfsrc)"], CARRIER_HZ, start, time[-1]))
     output = abs(tone(time, data["v(rfout)"], CARRIER_HZ, start, time[-1]))

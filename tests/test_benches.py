@@ -31,8 +31,8 @@ def write_wrdata(path, columns):
 
 
 class SystemGain(unittest.TestCase):
-    def waveforms(self, ready_at=150e-9, stop=153.2e-9, source=0.02, output=0.2):
-        time = numpy.concatenate([numpy.linspace(0, ready_at - 1e-9, 200, endpoint=False), numpy.arange(ready_at - 1e-9, stop, 0.2e-12)])
+    def waveforms(self, ready_at=150e-9, stop=153.2e-9, source=0.02, output=0.2, step=0.2e-12):
+        time = numpy.concatenate([numpy.linspace(0, ready_at - 1e-9, 200, endpoint=False), numpy.arange(ready_at - 1e-9, stop, step)])
         ready = numpy.where(time >= ready_at, 1.2, 0.0)
         envelope = (time >= ready_at).astype(float)
         carrier = numpy.sin(2 * math.pi * 60e9 * time)
@@ -64,6 +64,18 @@ class SystemGain(unittest.TestCase):
     def test_run_too_short_after_ready(self):
         with self.assertRaisesRegex(MeasureError, "before the end"):
             self.measure(self.waveforms(ready_at=151.5e-9))
+
+    def test_coarse_step_after_ready(self):
+        # An eighth of a 60 GHz period is 2.08 ps; the wake before READY may take any step.
+        _, gain = self.measure(self.waveforms(step=2.0e-12))
+        self.assertAlmostEqual(gain, 20 * math.log10(2 * 0.2 / 0.02), delta=0.05)
+        with self.assertRaisesRegex(MeasureError, "too coarse"):
+            self.measure(self.waveforms(step=2.2e-12))
+        columns = self.waveforms()
+        late = columns["time"] > 152e-9
+        hole = late & (columns["time"] < 152.01e-9)
+        with self.assertRaisesRegex(MeasureError, "too coarse"):
+            self.measure({name: values[~hole] for name, values in columns.items()})
 
     def test_missing_and_garbled_files(self):
         with tempfile.TemporaryDirectory() as folder:
