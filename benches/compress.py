@@ -27,6 +27,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
+
 # A command bench may write only in its run folder, so no bytecode cache is left beside the scripts.
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -46,12 +48,11 @@ MAX_PIN_DBM = 10.0
 LARGEST_STEP_DB = 6.0
 SLOPE_SPAN_DB = 0.3
 
-# The first round brackets both goals from the small-signal guess of the 6 dBm drive; every later
-# round tries one or two drives for each goal still open.
+# The first round brackets both goals from the small-signal guess of the 6 dBm drive. The second
+# tries the estimate of each goal alone, and any later round a pair around it.
 FIRST_STEPS_DB = (0.0, 1.2, 2.6, 4.0)
 ROUNDS = 4
 MOST_JOBS = 4
-SECOND_APART_DB = 0.01
 
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                     r"no such command|is not a valid .* line, ignored|^\s*undefined parameter|unable to open|"
@@ -94,65 +95,15 @@ def amplitude(pin_dbm):
 
 # drive search
 
-def _next_drive(tried, ceiling):
-    """Next drive in dBm from (drive, error) pairs, the error rising with the drive and wanted at zero."""
-    below = sorted((x, e) for x, e in tried if e < 0)
-    above = sorted((x, e) for x, e in tried if e > 0)
-    if below and above:
-        (low, low_error), (high, high_error) = below[-1], above[0]
-        if low >= high:
-            raise SearchError(f"the response is not monotonic in the drive ({low:.2f} dBm reads below the goal, {high:.2f} dBm above)")
-        # False position kept off the bracket ends, so that one stale end cannot stall it
-        guess = low - low_error * (high - low) / (high_error - low_error)
-        margin = 0.1 * (high - low)
-        return min(max(guess, low + margin), high - margin)
-
-    # Extrapolate from the point nearest the goal. Points closer than SLOPE_SPAN_DB give a noisy slope, so
-    # the slope comes from the nearest point beyond that, or is taken as 1 dB/dB.
-    side = below or above
-    x, e = side[-1] if below else side[0]
-    apart = [(abs(x - other), other, error) for other, error in side if abs(x - other) >= SLOPE_SPAN_DB]
-    slope = 1.0
-    if apart:
-        _, other, error = min(apart)
-        if (e - error) / (x - other) > 0.2:
-            slope = (e - error) / (x - other)
-    step = max(-LARGEST_STEP_DB, min(LARGEST_STEP_DB, -e / slope))
-    if below and x >= ceiling:
-        return None
-    return min(x + step, ceiling)
-
-
-def _second_drive(tried, first):
-    """A second guess from the three runs nearest the goal, by inverse quadratic interpolation, or None.
-
-    It is run beside the bracketing guess, so that a round whose bracket is lopsided still ends near the goal.
-    """
-    below = [x for x, e in tried if e < 0]
-    above = [x for x, e in tried if e > 0]
-    if not below or not above:
-        return None
-    low, high = max(below), min(above)
-    nearest = sorted(tried, key=lambda pair: (abs(pair[1]), pair[0]))[:3]
-    if len(nearest) < 3 or len({e for _, e in nearest}) < 3:
-        return None
-    guess = 0.0
-    for k, (x, e) in enumerate(nearest):
-        term = x
-        for j, (_, other) in enumerate(nearest):
-            if j != k:
-                term *= (0 - other) / (e - other)
-        guess += term
-    if not low < guess < high or abs(guess - first) < SECOND_APART_DB:
-        return None
-    return guess
-
-
 @dataclass
 class Goal:
+    """A drive search for error(point) == 0, met while the error lies within band."""
     name: str
     error: object
-    done: object
+    band: tuple
+
+    def met(self, point):
+        return self.band[0] <= self.error(point) <= self.band[1]
 
 
 def first_drives(s21_db, ceiling):
@@ -161,10 +112,97 @@ def first_drives(s21_db, ceiling):
     return sorted({round(min(start + step, ceiling), 9) for step in FIRST_STEPS_DB})
 
 
-def best(goal, points):
-    """The point nearest the goal among those that meet it, the lower drive on a tie."""
-    hits = [point for point in points if goal.done(point)]
-    return min(hits, key=lambda point: (abs(goal.error(point)), point.pin_dbm)) if hits else None
+def _bracket(tried):
+    """The runs either side of the goal nearest to it, as two (drive, error) pairs, or None while one side is empty."""
+    below = sorted((x, e) for x, e in tried if e < 0)
+    above = sorted((x, e) for x, e in tried if e > 0)
+    if not below or not above:
+        return None
+    low, high = below[-1], above[0]
+    if low[0] >= high[0]:
+        raise SearchError(f"the response is not monotonic in the drive ({low[0]:.2f} dBm reads below the goal, {high[0]:.2f} dBm above)")
+    return low, high
+
+
+def _estimate(tried, low, high):
+    """Drive at zero error inside the bracket, from the cubic through the four runs nearest to it.
+
+    Fewer runs give a lower degree, and false position stands where the curve has no single zero in the bracket.
+    """
+    (x0, e0), (x1, e1) = low, high
+    nearest = sorted(tried, key=lambda pair: (max(x0 - pair[0], pair[0] - x1, 0.0), pair[0]))[:4]
+    centre = (x0 + x1) / 2
+    coefficients = numpy.polyfit([x - centre for x, _ in nearest], [e for _, e in nearest], len(nearest) - 1)
+    zeros = [root.real + centre for root in numpy.roots(coefficients) if abs(root.imag) < 1e-9 and x0 < root.real + centre < x1]
+    if len(zeros) == 1:
+        return zeros[0]
+    return x0 - e0 * (x1 - x0) / (e1 - e0)
+
+
+def _extrapolate(tried, ceiling):
+    """Drive at zero error from the side that has runs, and the slope in error per dB used to get there."""
+    below = sorted((x, e) for x, e in tried if e < 0)
+    side = below or sorted((x, e) for x, e in tried if e > 0)
+    x, e = side[-1] if below else side[0]
+    if below and x >= ceiling:
+        return None, None
+    # Runs closer than SLOPE_SPAN_DB give a noisy slope, so it comes from the nearest run beyond that,
+    # or is taken as 1 dB/dB.
+    apart = [(abs(x - other), other, error) for other, error in side if abs(x - other) >= SLOPE_SPAN_DB]
+    slope = 1.0
+    if apart:
+        _, other, error = min(apart)
+        if (e - error) / (x - other) > 0.2:
+            slope = (e - error) / (x - other)
+    step = max(-LARGEST_STEP_DB, min(LARGEST_STEP_DB, -e / slope))
+    return min(x + step, ceiling), slope
+
+
+def next_drives(tried, band, ceiling, pair=False):
+    """Drives for the next round, from (drive, error) pairs with the error rising with the drive, or None
+    when the goal lies above the largest allowed drive.
+
+    Inside a bracket the estimate alone is tried first. A pair stands either side of the estimate,
+    half the band's width apart in error, so that one of them meets the goal even when the estimate
+    is off by most of the band. It is tried after a miss, and always when the goal lies outside the
+    runs so far, where the estimate is an extrapolation.
+    """
+    half_band = (band[1] - band[0]) / 2
+    if bracket := _bracket(tried):
+        (low, low_error), (high, high_error) = bracket
+        guess = _estimate(tried, *bracket)
+        slope = (high_error - low_error) / (high - low)
+        spread = half_band / 2 / slope if pair else 0.0
+        margin = 0.02 * (high - low)
+        drives = {min(max(guess + offset, low + margin), high - margin) for offset in (-spread, spread)}
+    else:
+        guess, slope = _extrapolate(tried, ceiling)
+        if guess is None:
+            return None
+        spread = half_band / slope
+        drives = {min(guess + offset, ceiling) for offset in (-spread, spread)}
+    done = {round(x, 9) for x, _ in tried}
+    return sorted(drive for drive in {round(drive, 9) for drive in drives} if drive not in done)
+
+
+def at_goal(points, goal, value):
+    """value(point) at zero error of the goal, read between the nearest runs either side of it.
+
+    The run that met the goal must be one of the two; otherwise, or with no run on one side, its own
+    value stands. Near 1 dB the drop rises only about 0.3 dB per dB of output, so the hit alone could
+    leave OP1dB 0.2 dB off, and PAE moves by about 1% of itself for every 0.05 dB of output.
+    """
+    hit = min((point for point in points if goal.met(point)), key=lambda point: (abs(goal.error(point)), point.pin_dbm))
+    below = [point for point in points if goal.error(point) < 0]
+    above = [point for point in points if goal.error(point) >= 0]
+    if not below or not above:
+        return value(hit)
+    low = max(below, key=lambda point: point.pin_dbm)
+    high = min(above, key=lambda point: point.pin_dbm)
+    if not low.pin_dbm < high.pin_dbm or hit not in (low, high):
+        return value(hit)
+    weight = -goal.error(low) / (goal.error(high) - goal.error(low))
+    return value(low) + weight * (value(high) - value(low))
 
 
 def compression(measure_all, s21_db, ceiling=MAX_PIN_DBM):
@@ -174,19 +212,20 @@ def compression(measure_all, s21_db, ceiling=MAX_PIN_DBM):
     def drop(point):
         return s21_db - point.gain_db
 
-    # Stepped on the drop in dB, which grows nearly as the input power in watts below compression.
-    goals = [Goal(f"{TARGET_DBM:g} dBm output", lambda p: p.pout_dbm - TARGET_DBM,
-                  lambda p: abs(p.pout_dbm - TARGET_DBM) <= TOLERANCE_DB),
-             Goal(f"a gain {COMPRESSION_DB:g} dB below S21", lambda p: 10 * math.log10(max(drop(p), 1e-3) / COMPRESSION_DB),
-                  lambda p: abs(drop(p) - COMPRESSION_DB) <= TOLERANCE_DB)]
+    def pae(point):
+        if not point.pdc_w > 0:
+            raise SearchError(f"the supplies deliver {point.pdc_w:.4g} W at {point.pout_dbm:.3f} dBm out, so PAE has no meaning")
+        return 100 * (10 ** (point.pout_dbm / 10) - 10 ** (point.pin_dbm / 10)) * 1e-3 / point.pdc_w
+
+    # The drop is searched in dB, where it grows nearly as the input power below compression.
+    target = Goal(f"{TARGET_DBM:g} dBm output", lambda point: point.pout_dbm - TARGET_DBM, (-TOLERANCE_DB, TOLERANCE_DB))
+    compressed = Goal(f"a gain {COMPRESSION_DB:g} dB below S21", lambda point: 10 * math.log10(max(drop(point), 1e-3) / COMPRESSION_DB),
+                      tuple(10 * math.log10(1 + sign * TOLERANCE_DB / COMPRESSION_DB) for sign in (-1, 1)))
+    goals = (target, compressed)
 
     points = list(measure_all(first_drives(s21_db, ceiling)))
-    found = {}
     for round_number in range(ROUNDS + 1):
-        for goal in goals:
-            if goal.name not in found and (point := best(goal, points)):
-                found[goal.name] = point
-        open_goals = [goal for goal in goals if goal.name not in found]
+        open_goals = [goal for goal in goals if not any(goal.met(point) for point in points)]
         if not open_goals:
             break
         if round_number == ROUNDS:
@@ -197,38 +236,17 @@ def compression(measure_all, s21_db, ceiling=MAX_PIN_DBM):
         drives = set()
         for goal in open_goals:
             tried = sorted((point.pin_dbm, goal.error(point)) for point in points)
-            drive = _next_drive(tried, ceiling)
-            if drive is None:
+            found = next_drives(tried, goal.band, ceiling, pair=round_number > 0)
+            if found is None:
                 raise SearchError(f"{goal.name} is not reached at the largest allowed drive, {ceiling:g} dBm available")
-            drives.add(round(drive, 9))
-            if (second := _second_drive(tried, drive)) is not None:
-                drives.add(round(second, 9))
+            if not found:
+                raise SearchError(f"the search for {goal.name} asks only for drives already run")
+            drives.update(found)
         points += measure_all(sorted(drives))
 
-    target, compressed = (found[goal.name] for goal in goals)
-    if not target.pdc_w > 0:
-        raise SearchError(f"the supplies deliver {target.pdc_w:.4g} W at the {TARGET_DBM:g} dBm point, so PAE has no meaning")
-    pae = 100 * (10 ** (target.pout_dbm / 10) - 10 ** (target.pin_dbm / 10)) * 1e-3 / target.pdc_w
-    figures = {"gain_drop_6dbm_db": drop(target), "pae_6dbm_pct": pae, "op1db_dbm": compressed_output(points, drop, compressed)}
+    figures = {"gain_drop_6dbm_db": at_goal(points, target, drop), "pae_6dbm_pct": at_goal(points, target, pae),
+               "op1db_dbm": at_goal(points, compressed, lambda point: point.pout_dbm)}
     return figures, points
-
-
-def compressed_output(points, drop, hit):
-    """Output power at exactly 1 dB of drop, read between the nearest runs either side of it.
-
-    Near 1 dB the drop rises only about 0.3 dB per dB of output, so the hit alone can leave the output
-    power 0.2 dB off. The hit must be one of the two runs read between.
-    """
-    below = [point for point in points if drop(point) < COMPRESSION_DB]
-    above = [point for point in points if drop(point) >= COMPRESSION_DB]
-    if not below or not above:
-        return hit.pout_dbm
-    low = max(below, key=lambda point: point.pin_dbm)
-    high = min(above, key=lambda point: point.pin_dbm)
-    if not low.pin_dbm < high.pin_dbm or hit not in (low, high):
-        return hit.pout_dbm
-    weight = (COMPRESSION_DB - drop(low)) / (drop(high) - drop(low))
-    return low.pout_dbm + weight * (high.pout_dbm - low.pout_dbm)
 
 
 # ngspice decks

@@ -70,7 +70,7 @@ class Search(unittest.TestCase):
             amplifier = Tanh(gain, vsat)
             figures, points = compress.compression(amplifier.measure_all, 20 * math.log10(gain))
             expected = amplifier.p1db_dbm()
-            self.assertAlmostEqual(figures["op1db_dbm"], expected, delta=0.1, msg=f"gain {gain}, vsat {vsat}")
+            self.assertAlmostEqual(figures["op1db_dbm"], expected, delta=0.01, msg=f"gain {gain}, vsat {vsat}")
             self.assertLessEqual(len(points), MOST_RUNS)
 
     def test_6dbm_point_and_pae(self):
@@ -78,8 +78,9 @@ class Search(unittest.TestCase):
         figures, _ = compress.compression(amplifier.measure_all, 20 * math.log10(4))
         drop, pae = amplifier.at_6dbm()
         self.assertGreater(drop, 0.3, "the reference point must sit in compression for this test to bite")
-        self.assertAlmostEqual(figures["gain_drop_6dbm_db"], drop, delta=0.02)
-        self.assertAlmostEqual(figures["pae_6dbm_pct"], pae, delta=0.2)
+        # read at exactly 6 dBm between the runs either side
+        self.assertAlmostEqual(figures["gain_drop_6dbm_db"], drop, delta=0.002)
+        self.assertAlmostEqual(figures["pae_6dbm_pct"], pae, delta=0.01)
 
     def test_small_signal_gain_taken_from_s21(self):
         # The same amplifier judged against an S21 1 dB higher shows a drop 1 dB larger.
@@ -127,13 +128,73 @@ class Search(unittest.TestCase):
             compress.compression(measure_all, 10.0)
         self.assertLessEqual(len(calls), MOST_RUNS)
 
-    def test_closest_hit_in_either_order(self):
-        # Two drives meet the 6 dBm goal by different margins; the nearer one wins whichever comes first.
-        goal = compress.Goal("6 dBm", lambda p: p.pout_dbm - 6.0, lambda p: abs(p.pout_dbm - 6.0) <= compress.TOLERANCE_DB)
-        near, far = compress.Drive(1.0, -9.0, 6.01, 0.05), compress.Drive(1.0, -9.1, 5.97, 0.05)
-        self.assertIs(compress.best(goal, [near, far]), near)
-        self.assertIs(compress.best(goal, [far, near]), near)
-        self.assertIsNone(compress.best(goal, [compress.Drive(1.0, -12.0, 3.0, 0.05)]))
+    def test_two_rounds_on_stand_ins(self):
+        # The first round brackets both goals and the second meets them, four drives a round at most.
+        for gain, vsat in ((4, 1.35), (10, 1.0), (3, 2.0), (9, 1.2)):
+            rounds = []
+            amplifier = Tanh(gain, vsat)
+
+            def measure_all(drives):
+                rounds.append(len(drives))
+                return amplifier.measure_all(drives)
+
+            compress.compression(measure_all, 20 * math.log10(gain))
+            self.assertLessEqual(len(rounds), 2, f"gain {gain}, vsat {vsat}: {rounds}")
+            self.assertLessEqual(max(rounds), compress.MOST_JOBS)
+            # Where the first round brackets both goals, the second runs one drive for each.
+            if vsat != 2.0:
+                self.assertLessEqual(sum(rounds[1:]), 2, f"gain {gain}, vsat {vsat}: {rounds}")
+
+    def test_estimate_alone_first(self):
+        # A straight error through zero at 1 dBm: one drive, right there
+        self.assertEqual(compress.next_drives([(0.0, -1.0), (2.0, 1.0)], (-0.05, 0.05), 10.0), [1.0])
+        self.assertEqual(compress.next_drives([(2.0, 1.0), (0.0, -1.0)], (-0.05, 0.05), 10.0), [1.0])
+
+    def test_pair_straddles_the_estimate(self):
+        band = (-0.05, 0.05)
+        # Half the band's width apart, either side of 1 dBm at 1 dB per dB
+        drives = compress.next_drives([(0.0, -1.0), (2.0, 1.0)], band, 10.0, pair=True)
+        self.assertEqual(len(drives), 2)
+        self.assertAlmostEqual(drives[0], 0.975, places=9)
+        self.assertAlmostEqual(drives[1], 1.025, places=9)
+        # Twice the slope halves the spread.
+        steep = compress.next_drives([(0.0, -2.0), (2.0, 2.0)], band, 10.0, pair=True)
+        self.assertAlmostEqual(steep[1] - steep[0], 0.025, places=9)
+
+    def test_estimate_follows_the_curve(self):
+        # error = x^2 - 2 through three runs, and x^3 - 2 through four: the roots exactly. False position gives 4/3.
+        square = [(1.0, -1.0), (2.0, 2.0), (3.0, 7.0)]
+        self.assertAlmostEqual(compress.next_drives(square, (-0.05, 0.05), 10.0)[0], math.sqrt(2), places=9)
+        cube = [(0.5, -1.875), (1.0, -1.0), (2.0, 6.0), (3.0, 25.0)]
+        self.assertAlmostEqual(compress.next_drives(cube, (-0.05, 0.05), 10.0)[0], 2 ** (1 / 3), places=9)
+        self.assertAlmostEqual(compress.next_drives(square[:2], (-0.05, 0.05), 10.0)[0], 4 / 3, places=9)
+        # A run far outside the bracket is left out in favour of the four nearest.
+        self.assertAlmostEqual(compress.next_drives([(-9.0, -50.0), *cube], (-0.05, 0.05), 10.0)[0], 2 ** (1 / 3), places=9)
+
+    def test_extrapolates_from_one_side(self):
+        # Both runs below the goal, 0.5 dB per dB: the pair stands around 3 dBm, a band's half-width apart in error.
+        drives = compress.next_drives([(0.0, -2.0), (1.0, -1.0)], (-0.05, 0.05), 10.0)
+        self.assertAlmostEqual(sum(drives) / 2, 2.0, places=9)
+        drives = compress.next_drives([(0.0, -1.0), (2.0, -0.5)], (-0.05, 0.05), 10.0)
+        self.assertAlmostEqual(sum(drives) / 2, 4.0, places=9)
+        self.assertAlmostEqual(drives[1] - drives[0], 0.4, places=9)
+        # Nothing is left to try above the largest allowed drive.
+        self.assertIsNone(compress.next_drives([(9.0, -2.0), (10.0, -1.0)], (-0.05, 0.05), 10.0))
+
+    def test_not_monotonic(self):
+        with self.assertRaisesRegex(compress.SearchError, "not monotonic"):
+            compress.next_drives([(0.0, 1.0), (1.0, -1.0)], (-0.05, 0.05), 10.0)
+
+    def test_reading_between_the_runs_either_side(self):
+        goal = compress.Goal("6 dBm", lambda p: p.pout_dbm - 6.0, (-compress.TOLERANCE_DB, compress.TOLERANCE_DB))
+        low, high = compress.Drive(1.0, -10.0, 5.97, 0.05), compress.Drive(1.0, -9.9, 6.03, 0.06)
+        far = compress.Drive(1.0, -12.0, 4.0, 0.04)
+        for points in ([low, high, far], [far, high, low]):
+            self.assertAlmostEqual(compress.at_goal(points, goal, lambda p: p.pdc_w), 0.055, places=9)
+        # With no run above the goal, the nearest hit stands alone.
+        near, short = compress.Drive(1.0, -10.0, 5.99, 0.05), compress.Drive(1.0, -10.1, 5.96, 0.07)
+        for points in ([near, short, far], [far, short, near]):
+            self.assertEqual(compress.at_goal(points, goal, lambda p: p.pdc_w), 0.05)
 
     def test_first_round_brackets_the_6dbm_drive(self):
         self.assertEqual(compress.first_drives(20.0, 10.0), [-14.0, -12.8, -11.4, -10.0])
