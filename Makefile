@@ -10,7 +10,7 @@ HOST_PATH := $(subst $(CURDIR)/$(VENV)/bin:,,$(PATH))
 export PATH := $(CURDIR)/$(VENV)/bin:$(HOST_PATH)
 PYTHON := python3
 
-.PHONY: all build venv lines seq typical test unit signoff twotone-sweep driver-sweep crossings layout layout-png clean
+.PHONY: all build venv lines seq typical test unit signoff twotone-sweep driver-sweep crossings mismatch efficiency layout layout-png clean
 
 all: build typical
 
@@ -81,6 +81,37 @@ crossings: build
 build/crossings/%.log:
 	-signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 2 \
 		--out build/crossings/$* > $@ 2>&1; echo "exit status $$?" >> $@
+
+# Spread of the stage currents over 100 mismatch samples at tt, core extracted, for two seeds,
+# outside CI; its record is committed, misses too.
+MISMATCH_SEEDS := 23 7
+
+mismatch: build
+	rm -rf build/mismatch
+	mkdir -p build/mismatch
+	cat signoff/sikpa.toml benches/mismatch.toml > build/mismatch/mismatch.toml
+	$(MAKE) $(MISMATCH_SEEDS:%=build/mismatch/seed_%.log)
+	benches/mismatch_record.sh $(MISMATCH_SEEDS) > doc/records/bias_mismatch.md
+
+build/mismatch/seed_%.log:
+	-signoff sim build/mismatch/mismatch.toml bias --corner tt --samples 100 --seed $* -j 4 \
+		--out build/mismatch/seed_$* > $@ 2>&1; echo "exit status $$?" >> $@
+
+# Efficiency attempts: the design and each patch of benches/attempts/ on a copy of the committed
+# tree, schematic core, outside CI; its record is committed, misses too. Run with -j2.
+ATTEMPTS := $(basename $(notdir $(wildcard benches/attempts/*.patch)))
+
+efficiency: build
+	rm -rf build/efficiency
+	mkdir -p build/efficiency
+	$(MAKE) build/efficiency/design.log $(ATTEMPTS:%=build/efficiency/%.log)
+	benches/efficiency_record.sh design $(ATTEMPTS) > doc/records/efficiency.md
+
+build/efficiency/design.log:
+	-benches/efficiency.sh design
+
+build/efficiency/%.log:
+	-benches/efficiency.sh $* benches/attempts/$*.patch
 
 # drawn core: one GDS a leaf block and the top cell, from the kit's PCells
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -1,0 +1,31 @@
+#!/usr/bin/env bash
+# One configuration of `make efficiency`: the design, or the design with one attempt's patch, on
+# the schematic core. Usage: benches/efficiency.sh NAME [PATCH]; writes build/efficiency/NAME.log.
+set -u
+name=$1
+patch=${2:-}
+root=$PWD
+work=build/efficiency/$name
+log=build/efficiency/$name.log
+rm -rf "$work"
+mkdir -p "$work"
+
+# a copy of the committed tree, so that an attempt never touches the working one
+git archive HEAD | tar -x -C "$work" || { echo "exit status 1: no copy of the tree" > "$log"; exit 1; }
+if [ -n "$patch" ]; then
+    patch -d "$work" -p1 -s < "$patch" || { echo "exit status 1: $patch does not apply" > "$log"; exit 1; }
+fi
+
+# the copy shares the working tree's Python environment
+mkdir -p "$work/build"
+ln -s "$root/build/venv" "$work/build/venv"
+
+cd "$work"
+{
+    make -s lines seq > make.log 2>&1 || { echo "exit status 1: the build failed"; exit 1; }
+    signoff sim signoff/sikpa.toml sparam dcpower bias --corner tt,slow,slow_cold,fast --samples 0 --schematic -j 2 --out runs/small
+    first=$?
+    signoff sim signoff/sikpa.toml compress twotone --corner tt,slow --samples 0 --schematic -j 2 --out runs/large
+    second=$?
+    echo "exit status $((first | second))"
+} > "$root/$log" 2>&1
