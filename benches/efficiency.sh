@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# One configuration of `make efficiency`: the design, or the design with one attempt's patch, on
-# the schematic core. Usage: benches/efficiency.sh NAME [PATCH]; writes build/efficiency/NAME.log.
+# One configuration of `make efficiency`: the design, or the design with one attempt's patch, with
+# the bias mirror as a schematic. Usage: benches/efficiency.sh NAME [PATCH]; writes build/efficiency/NAME.log.
 set -u
 name=$1
 patch=${2:-}
@@ -20,12 +20,15 @@ fi
 mkdir -p "$work/build"
 ln -s "$root/build/venv" "$work/build/venv"
 
+# The attempts change the bias mirror and not its drawing, so it is simulated from its schematic,
+# and the other three leaf blocks of the core from their layouts as in CI.
 cd "$work"
+sed -i '/^name = "bias_mirror"$/{n;d}' signoff/sikpa.toml
 {
-    make -s lines seq > make.log 2>&1 || { echo "exit status 1: the build failed"; exit 1; }
-    signoff sim signoff/sikpa.toml sparam dcpower bias --corner tt,slow,slow_cold,fast --samples 0 --schematic -j 2 --out runs/small
+    make -s lines seq layout > make.log 2>&1 || { echo "exit status 1: the build failed"; exit 1; }
+    signoff sim signoff/sikpa.toml sparam dcpower bias --corner tt,slow,slow_cold,fast --samples 0 -j 2 --out runs/small
     first=$?
-    signoff sim signoff/sikpa.toml compress twotone --corner tt,slow --samples 0 --schematic -j 2 --out runs/large
+    signoff sim signoff/sikpa.toml compress twotone --corner tt,slow --samples 0 -j 2 --out runs/large
     second=$?
     echo "exit status $((first | second))"
 } > "$root/$log" 2>&1
