@@ -34,52 +34,6 @@ level, with the synthesised sequencer on the kit's cells, is `cells/sikpa_top.sp
 model of the amplifier, `model/sikpa.sv`, is fitted at each corner by the model bench, and the
 sequencer's self-checking testbench (`rtl/bench/`) runs it against every corner's parameters.
 
-## Ports
-
-| Port | Direction | Level | Function |
-|---|---|---|---|
-| RFIN | in | 50 ohm | 60 GHz input, AC coupled |
-| RFOUT | out | 50 ohm | 60 GHz output, AC coupled |
-| VCC | supply | 1.9 to 2.1 V | amplifier, bias and switch supply |
-| VDDL | supply | 1.08 to 1.32 V | sequencer and level-shifter inputs |
-| VSS | ground | 0 V | ground and substrate |
-| IREF | in | 100 uA into the pin | bench reference current |
-| CLK | in | VDDL, 100 MHz | bench clock |
-| EN | in | VDDL | 1 wakes the amplifier, 0 puts it in power-down |
-| RST_N | in | VDDL | 0 forces power-down |
-| READY | out | VDDL | 1 once the wake count has run out |
-
-## Layout
-
-![The four leaf blocks of sikpa_core](doc/layout_core.png)
-
-From left to right: pd_switches, cascode_bias, bias_mirror and output_stage. Each leaf block is a GDS
-cell of its own, drawn by `layout/core.py` with one module a block (`make layout` writes them into
-`build/layout/`, and `make layout-png` redraws the picture above). The top cell only places the four
-blocks; the wiring between them stays in `cells/sikpa_core.sp` with its estimated loads, and the
-amplifier's benches simulate each leaf from its extracted netlist.
-
-The output stage's three lower and three upper devices stand in two rows, with each upper base's
-rsil stopper and 10 um cap_rfcmim right at its device, and the emitter strap runs out on both sides
-of the row. In bias_mirror the 36 driver copies, the 22 output stage copies and the copy line's own
-two units share one centre across three rows of 20, with dummies at the row ends, and each stage's
-three reference devices sit at their own end of the npn row, the output stage's towards the output
-stage. `signoff run signoff/sikpa_core.toml` holds all four clean in DRC and LVS and runs corewake,
-the core's enable edges with every HBT scanned.
-
-Sizes are those that `make layout` prints, and device counts those that LVS matches in
-`signoff run signoff/sikpa_core.toml --only lvs -v` on this commit.
-
-| Block | Size (um) | Devices |
-|---|---|---|
-| output_stage | 93.85 x 43.50 | 12 |
-| pd_switches | 60.23 x 59.53 | 26 |
-| bias_mirror | 151.25 x 190.69 | 96 |
-| cascode_bias | 138.45 x 200.11 | 59 |
-
-The sequencer goes through the kit's stock ORFS flow with `flow/run.sh` (slow and fast Liberty, a
-5% derate), and `make sequencer-png` draws the routed block into `doc/sequencer_routed.png`.
-
 ## Results
 
 The datasheet, `doc/datasheet.md`, gives every row at every corner with its curves. The table below
@@ -147,18 +101,70 @@ extracted, and one test case kept as a listed miss. The design review of the pla
 circuit, with their cover, is in `doc/design_review.rst`, the failures met on the way in
 `doc/design_notes.md`, and the records of the longer runs in `doc/records/`.
 
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| RFIN | in | 50 ohm | 60 GHz input, AC coupled |
+| RFOUT | out | 50 ohm | 60 GHz output, AC coupled |
+| VCC | supply | 1.9 to 2.1 V | amplifier, bias and switch supply |
+| VDDL | supply | 1.08 to 1.32 V | sequencer and level-shifter inputs |
+| VSS | ground | 0 V | ground and substrate |
+| IREF | in | 100 uA into the pin | bench reference current |
+| CLK | in | VDDL, 100 MHz | bench clock |
+| EN | in | VDDL | 1 wakes the amplifier, 0 puts it in power-down |
+| RST_N | in | VDDL | 0 forces power-down |
+| READY | out | VDDL | 1 once the wake count has run out |
+
+## Layout
+
+![The four leaf blocks of sikpa_core](doc/layout_core.png)
+
+From left to right: pd_switches, cascode_bias, bias_mirror and output_stage. Each leaf block is a GDS
+cell of its own, drawn by `layout/core.py` with one module a block (`make layout` writes them into
+`build/layout/`, and `make layout-png` redraws the picture above). The top cell only places the four
+blocks; the wiring between them stays in `cells/sikpa_core.sp` with its estimated loads, and the
+amplifier's benches simulate each leaf from its extracted netlist.
+
+The output stage stands in two rows: six lower devices of Nx = 5, two under each of the three upper
+devices of Nx = 10, with each upper base's rsil stopper and 10 um cap_rfcmim right at its device,
+and the emitter strap runs out on both sides of the row. In bias_mirror the 8 driver copies, the 12
+output stage copies and the copy line's own two units share one centre across two rows of 11, with
+dummies at the row ends. Each stage's references sit at their own end of the npn row, the output
+stage's towards the output stage, with their rsil emitter resistors beside them, and their long
+base resistors lie in rows of their own. `signoff run signoff/sikpa_core.toml` holds all four clean
+in DRC and LVS and runs corewake, the core's enable edges with every HBT scanned.
+
+Sizes are those that `make layout` prints, and device counts those that LVS matches in
+`signoff run signoff/sikpa_core.toml --only lvs -v` on this commit.
+
+| Block | Size (um) | Devices |
+|---|---|---|
+| output_stage | 109.10 x 43.50 | 15 |
+| pd_switches | 60.23 x 59.53 | 26 |
+| bias_mirror | 159.87 x 217.52 | 65 |
+| cascode_bias | 138.45 x 200.11 | 56 |
+
+The sequencer goes through the kit's stock ORFS flow with `flow/run.sh` (slow and fast Liberty, a
+5% derate), and `make sequencer-png` draws the routed block into `doc/sequencer_routed.png`.
+
 ## Building and testing
 
-`make` builds the lines, the sequencer (the Icarus build for co-simulation and the gate netlist on the
-kit's cells) and the core's layout, then runs the amplifier at typical and prints its table. `make
-test` runs the unit tests and `signoff run` on each configuration in `signoff/`: `sikpa.toml` for
-the whole amplifier, the model and the sequencer, and `sikpa_core.toml` for the drawn core alone.
+`make` first builds its own Python environment in `build/venv` from `requirements.txt` (again
+whenever that file changes) and puts it on the PATH of every later step, so `make` and `make test`
+are all the set-up that a clone needs. It then builds the lines, the sequencer (the Icarus build for
+co-simulation and the gate netlist on the kit's cells) and the core's layout, runs the amplifier at
+typical and prints its table. `make test` runs the unit tests and `signoff run` on each
+configuration in `signoff/`: `sikpa.toml` for the whole amplifier, the model and the sequencer, and
+`sikpa_core.toml` for the drawn core alone.
 
 Longer runs are make targets whose records or outputs are committed, failures too:
 
 | Target | What it does |
 |---|---|
 | `make crossings` (with -j4) | the benches at four crossings of the specification's ranges, into `doc/records/crossings.md` |
+| `make mismatch` | the bias bench over 100 mismatch samples of two seeds, into `doc/records/bias_mismatch.md` |
+| `make efficiency` (with -j2) | the design and each efficiency attempt of `benches/attempts/`, into `doc/records/efficiency.md` |
 | `make driver-sweep` | the driver alone into its interstage at slow, into `doc/records/driver_sweep.md` |
 | `make twotone-sweep` | the two-tone sweep, into `doc/records/twotone_sweep.md` |
 | `make model-params` | the model bench at the four corners, writing `model/params/CORNER.svh` and the records of `build/model/` |
@@ -172,9 +178,10 @@ Longer runs are make targets whose records or outputs are committed, failures to
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45,
 Icarus Verilog, Yosys, OpenROAD with the ORFS flow under `$FLOW_HOME`, KLayout, Magic and Netgen,
-and the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy, scipy, scikit-rf, matplotlib and
-Pillow (`requirements.txt`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+and the IHP SG13G2 kit under `$PDK_ROOT`, and a Python 3 with its venv module. The build's own
+environment holds numpy, scipy, scikit-rf, matplotlib and Pillow (`requirements.txt`). The last
+line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
 
 One `.ci/run` on a clean clone with an empty HOME took 28 min 41 s on 8 cores, at the commit that
 the results table names: the amplifier's rows 1291 s, its six planted faults 234 s, and the core's

@@ -266,3 +266,72 @@ too (standoff and system at ss_bcs, scratch copies of both decks). A second try 
 `.option rshunt=1e12` left both as they were: the asleep operating point still fails, with ngspice
 naming the driver's lower HBT (xdut.xdriver.xq1a) and its self-heating model reporting a NaN power.
 The case stays listed on signoff/pending.
+
+## Bias took a sixth of the DC power
+The DC power reached 88.88 mW at tt over the 8 samples, 1.1 mW under its limit (full run, core
+extracted). Each stage was set by three npn13G2 references at that stage's own current density,
+fed by 36 and 22 copies of IREF, so the mirror alone drew about 6.2 mA. The references now run
+below their stage's density: two devices at 0.4 mA for the driver (a third of its density) and
+three at 0.4 mA for the output stage (half of its density), with an rsil emitter resistor that
+makes up the Vbe step between the two densities. The mirror now draws 2.3 mA with its copy and
+pgate lines, and the DC power at tt is 77.8 to 81.0 mW over the 8 samples (dcpower bench, core
+extracted). A reference at a third of the density also spreads less in Vbe for the same area spread,
+because its dV/dlnI is about 40 mV against about 95 mV at the stage's own density.
+
+## A resistor step cannot follow the HBT corners
+The Vbe step between a stage device and a reference at a lower density is VT ln K plus the stage's
+ohmic and high-injection drop, which moves with the HBT corner (vbic_re is 0.73 to 1.27) and not
+with the resistor corner. A one-device deck of both densities over seven corners (scratch, not kept)
+put the best rsil-only step within 4 mV at the CI corners but 5.7 mV off at the crossings with the
+passives against the transistors, at K = 2, and 13.6 mV off at K = 8, so the references sit at a
+half and a third of the density rather than an eighth. With references at an eighth the output stage
+current moved from -27 % (ss devices, bcs passives) to +10 % (ff devices, wcs passives), bias bench
+on the schematic.
+
+## Low-density references load more with the stage base current
+A reference at 0.4 mA loses a larger share of its copy current to its stage's base current than
+one at the stage's density, 7 % at slow where beta is 263, and the base resistor's extra drop that
+makes up for it is linear in 1/beta while the loss is not. With a 7.5 k output ballast the output
+stage came out 11 % low at slow while it was 2 % high at tt (bias bench, schematic). The output
+ballast is now 5.2 k, where the stage currents stay within 4.0 % of 12 mA and 24 mA at the four
+corners and 4.6 % at the crossings (bias bench, core extracted).
+
+## The output stage spread came from three devices
+With low-density references the driver current spread 2.0 % (one sigma) and the output stage
+3.2 % over 100 samples at tt (bias bench, schematic). A one-device area step of +10 % showed why:
+one of the three output devices moved the stage current by 1.04 %, so the three devices alone gave
+1.8 %. The output stage's lower devices are now six of Nx = 5 under the three upper devices of
+Nx = 10, and over 100 samples of two seeds 3 sigma is 5.2 to 5.4 % (output stage) and 5.4 to 6.3 %
+(driver) with the core extracted (`make mismatch`, doc/records/bias_mismatch.md).
+
+## The wake kick held the driver back
+With the low-density references, the driver's wake kick (which shorted the top of its ballast and
+of its reference's base resistor for 10 ns after bias_en) left the reference node to climb back
+through a 211 kohm resistor after the kick, and the driver current settled 80 to 90 ns after EN at
+tt and slow_cold (wake bench, schematic). Without the kick it settles 57 to 67 ns after EN, so the
+kick is gone.
+
+## Wide copies slowed the copy line
+Copies of 40 um by 1 um on a 100 uA copy line, tried for headroom at slow, took the copy line
+40 ns to settle, so the references were still rising at bias_en and the output stage settled 91 ns
+after EN at slow_cold (wake bench, schematic). The copies are 20 um by 1 um again, on 200 uA.
+
+## References outran their bases at wake
+The references' base resistors are now 133 and 211 kohm, and the speed capacitors that carry each
+base with its collector as the copy line comes up then also slow the reference's own settling after
+bias_en. With 4 um speed capacitors a reference conducted at 1.53 V at fast (wake bench, schematic),
+and with a 9 um one on the driver's reference the driver current was still 8 % low 100 ns after EN at
+fast and 16 % low with ff devices and wcs passives (wake bench, core extracted). A start kick now
+shorts both base resistors for about 10 ns after con rises, so each reference starts as a plain
+diode, and 5 um capacitors are enough. The stage currents settle 46 to 71 ns after EN at the four
+corners and the four crossings, and the highest conducting Vce while waking is 1.388 V (wake bench,
+core extracted).
+
+## Layout: con coupled into a reference base
+The first drawing of the start kick put its delay resistor, whose head is on con, in a row next to
+the output reference's base resistors, and extraction found 12.9 fF from con to base2. When con
+fell at power-down it pulled base2 down, the reference shut off while its copies still ran, and
+ref2 rose to 1.47 V with the reference conducting: sleep_vce read 1.459 V at slow against 1.334 V
+on the schematic (sleep bench). The delay now sits beside the PMOS rows, the coupling is 0.03 fF,
+and sleep_vce is 1.381 V at worst over the four corners and the four crossings (sleep bench, core
+extracted).
