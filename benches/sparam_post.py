@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""S21, worst S11 and least mu of the sparam bench, read from $SIGNOFF_DIR/sparam.dat.
+"""S21, worst S11 and S22, S21 tilt and least mu of the sparam bench, read from $SIGNOFF_DIR/sparam.dat.
 
 The deck drives each port in turn with a 1 V ac EMF behind 50 ohm, the other port loaded by
 50 ohm, and ends its .control section like this (sweep 1 to 110 GHz, steps of 1 GHz or less):
@@ -110,9 +110,13 @@ def figures(network):
                   f"({neighbours[0]:.3f} dB) and {frequency[below + 1] / GHZ:.4g} GHz ({neighbours[1]:.3f} dB)", file=sys.stderr)
 
     worst_s11 = numpy.max(numpy.abs(band(frequency, s[:, 0, 0], *MATCH_BAND)))
+    worst_s22 = numpy.max(numpy.abs(band(frequency, s[:, 1, 1], *MATCH_BAND)))
+    s21_in_band = db(band(frequency, s21, *MATCH_BAND))
     least_mu = numpy.min(mu(band(frequency, s, *SWEEP)))
 
-    result = {"s21_60g_db": float(db(s21_60g)), "s11_max_57_64g_db": float(db(worst_s11)), "mu_min_1_110g": float(least_mu)}
+    result = {"s21_60g_db": float(db(s21_60g)), "s11_max_57_64g_db": float(db(worst_s11)), "mu_min_1_110g": float(least_mu),
+              "s22_max_57_64g_db": float(db(worst_s22)),
+              "s21_tilt_57_64g_db": float(numpy.max(s21_in_band) - numpy.min(s21_in_band))}
     for name, value in result.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite ({value})")

@@ -15,7 +15,7 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "sparam_post.py"
 EXAMPLE = ROOT / "tests" / "cases" / "sparam_pad.sp"
-NAMES = ("s21_60g_db", "s11_max_57_64g_db", "mu_min_1_110g")
+NAMES = ("s21_60g_db", "s11_max_57_64g_db", "mu_min_1_110g", "s22_max_57_64g_db", "s21_tilt_57_64g_db")
 GHZ = 1e9
 
 
@@ -57,7 +57,7 @@ class Figures(unittest.TestCase):
         done = run(self.folder.name)
         self.assertEqual(done.returncode, 0, done.stderr)
         lines = done.stdout.strip().split("\n")
-        self.assertEqual(len(lines), 3, done.stdout)
+        self.assertEqual(len(lines), len(NAMES), done.stdout)
         found = {}
         for line in lines:
             name, value = re.fullmatch(r"(\w+) = (\S+)", line).groups()
@@ -74,6 +74,8 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(found["s21_60g_db"], -10.0, delta=1e-3)
         self.assertAlmostEqual(found["s11_max_57_64g_db"], -20.0, delta=1e-3)
         self.assertAlmostEqual(found["mu_min_1_110g"], 4.73684, delta=1e-4)
+        self.assertAlmostEqual(found["s22_max_57_64g_db"], -20.0, delta=1e-3)
+        self.assertAlmostEqual(found["s21_tilt_57_64g_db"], 0.0, delta=1e-6)
 
     def test_ports_not_swapped(self):
         # S21 = 0.5 and S12 = 0.05, S11 = 0.2 and S22 = 0.4. Delta = 0.08 - 0.025 = 0.055,
@@ -83,6 +85,7 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(found["s21_60g_db"], 20 * math.log10(0.5), delta=1e-3)
         self.assertAlmostEqual(found["s11_max_57_64g_db"], 20 * math.log10(0.2), delta=1e-3)
         self.assertAlmostEqual(found["mu_min_1_110g"], 2.31884, delta=1e-4)
+        self.assertAlmostEqual(found["s22_max_57_64g_db"], 20 * math.log10(0.4), delta=1e-3)
 
     def test_worst_s11_first_in_band(self):
         # |S11| falls with frequency, so the band's worst is at 57 GHz and every lower point is worse still.
@@ -98,6 +101,44 @@ class Figures(unittest.TestCase):
             s11 = numpy.clip(0.1 + 0.02 * (frequency / GHZ - 57), 0.02, 0.6)
             found = self.figures(frequency, s11, 0.3, 0.3, 0.1)
             self.assertAlmostEqual(found["s11_max_57_64g_db"], 20 * math.log10(0.24), delta=1e-3, msg=f"{points} points")
+
+    def test_worst_s22_first_in_band(self):
+        # |S22| falls with frequency and S11 rises, so a swapped port or a point outside the band shows.
+        for points in (219, 201):
+            frequency = sweep(points=points)
+            offset = frequency / GHZ - 57
+            s22 = numpy.clip(0.5 - 0.04 * offset, 0.02, 0.9)
+            s11 = numpy.clip(0.05 + 0.01 * offset, 0.02, 0.9)
+            found = self.figures(frequency, s11, 0.3, 0.3, s22)
+            self.assertAlmostEqual(found["s22_max_57_64g_db"], 20 * math.log10(0.5), delta=1e-3, msg=f"{points} points")
+
+    def test_worst_s22_last_in_band(self):
+        for points in (219, 201):
+            frequency = sweep(points=points)
+            offset = frequency / GHZ - 57
+            s22 = numpy.clip(0.1 + 0.04 * offset, 0.02, 0.9)
+            found = self.figures(frequency, 0.1, 0.3, 0.3, s22)
+            self.assertAlmostEqual(found["s22_max_57_64g_db"], 20 * math.log10(0.38), delta=1e-3, msg=f"{points} points")
+
+    def test_tilt_falling_and_rising(self):
+        # |S21| linear in frequency, 10 at one band edge and 6.5 at the other, so the tilt is
+        # 20 log10(10 / 6.5) = 3.742 dB either way; the slope runs on outside the band and must not count.
+        expected = 20 * math.log10(10 / 6.5)
+        for points in (219, 201):
+            frequency = sweep(points=points)
+            offset = frequency / GHZ - 57
+            for s21 in (10 - 0.5 * offset, 6.5 + 0.5 * offset):
+                found = self.figures(frequency, 0.1, s21, 0.01, 0.1)
+                self.assertAlmostEqual(found["s21_tilt_57_64g_db"], expected, delta=1e-3, msg=f"{points} points")
+
+    def test_tilt_of_a_peak(self):
+        # S21 peaks at 60 GHz inside the band: 20 dB there, 14 dB at 64 GHz and 17 dB at 57 GHz
+        frequency = sweep()
+        offset = frequency / GHZ - 60
+        s21_db = numpy.where(offset < 0, 20 + offset, 20 - 1.5 * offset)
+        found = self.figures(frequency, 0.1, 10 ** (s21_db / 20), 0.001, 0.1)
+        self.assertAlmostEqual(found["s21_tilt_57_64g_db"], 6.0, delta=1e-3)
+        self.assertAlmostEqual(found["s21_60g_db"], 20.0, delta=1e-3)
 
     def test_mu_least_at_top_edge(self):
         # S21 grows with frequency past 110 GHz, so mu falls, and points beyond the band must not count.
@@ -223,11 +264,15 @@ class ExampleDeck(unittest.TestCase):
             "s21_60g_db": 20 * math.log10(abs(s21[at_60])),
             "s11_max_57_64g_db": 20 * math.log10(max(abs(s11[band]))),
             "mu_min_1_110g": min(mu_by_hand(*values) for values in zip(s11, s12, s21, s22)),
+            "s22_max_57_64g_db": 20 * math.log10(max(abs(s22[band]))),
+            "s21_tilt_57_64g_db": 20 * math.log10(max(abs(s21[band])) / min(abs(s21[band]))),
         }
         self.assertEqual(set(found), set(NAMES))
         self.assertAlmostEqual(found["s21_60g_db"], expected["s21_60g_db"], delta=1e-3)
         self.assertAlmostEqual(found["s11_max_57_64g_db"], expected["s11_max_57_64g_db"], delta=1e-3)
         self.assertAlmostEqual(found["mu_min_1_110g"], expected["mu_min_1_110g"], delta=1e-4)
+        self.assertAlmostEqual(found["s22_max_57_64g_db"], expected["s22_max_57_64g_db"], delta=1e-3)
+        self.assertAlmostEqual(found["s21_tilt_57_64g_db"], expected["s21_tilt_57_64g_db"], delta=1e-3)
         self.assertAlmostEqual(found["s21_60g_db"], -10.0, delta=0.2)
 
 
