@@ -221,3 +221,104 @@ table is in the README, unless a line names another run.
        1.55 V + 0.5 (VCC - 2.0 V) with a temperature trim; VCB is 1.531 V at slow_cold and 1.591 V at
        fast (bias runs on the schematic), and the upper device stays at 1.38 V or less.
      - own row upper_vce at every corner and over 8 samples.
+
+Review of the signed-off macro
+------------------------------
+
+The macro was reviewed again once it signed off whole. The reviewers reran the project's benches
+from a clean clone with `signoff sim` at the CI corners, at five further corners inside the
+specification's ranges and with 30 mismatch samples of two further seeds, and read the
+S-parameters again with the textbook formulas. Every binding row was met at all of them. Their
+failing cases below are the margins and loose ends that they found, with their figures. The figures
+of the fixes are from the core extracted, in the full run whose table is in the README, unless a
+line names another run. E9, the core drawn as one wired cell and the driver drawn, is later work and
+stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - E1
+     - DC power 88.88 mW at tt (sample 2) against the 90 mW limit, and 90.4 to 91.4 mW at 2.1 V.
+       About 6.6 mA of 43 mA biased the stages, because each stage's three references ran at that
+       stage's current density from 36 and 22 copies of IREF.
+     - locked row at 1.1 mW of margin
+     - The references run below their stage's density, two devices at 0.4 mA for the driver and
+       three at 0.4 mA for the output stage, and an rsil emitter resistor makes up the Vbe step
+       between the densities. The mirror draws 2.3 mA with its copy and pgate lines, and the
+       cascode-base bias 0.85 mA after its replica went to a follower's size. DC power at tt is
+       @DCPOWER@ over the 8 samples. At 2.1 V it is 79.7 to 85.9 mW over the four corners and the
+       four crossings at -20 C and 85 C (dcpower bench with `--at vdd=2.1 --at temp=-20,85` on the
+       crossings configuration of `make crossings`). The stage currents hold within 4.0% of
+       typical at the corners and 4.6% at the crossings, against 3.5% and 2.9% before, because a
+       low-density reference loses more of its current to its stage's base current at low beta.
+     - dc_power over 8 samples and the bias rows at every corner in CI; the crossings record.
+   * - E2
+     - bias_driver_mismatch 9.99% at sample 2 against its binding 10%; over 30 samples of another
+       seed sigma was 3.3% (driver) and 2.7% (output stage).
+     - own binding row at 3 sigma
+     - A low-density reference spreads less in Vbe for the same area spread, and the output
+       stage's lower devices are now six of Nx = 5, because the kit spreads every npn13G2 by 10%
+       whatever its Nx. The ballasts are 10 k (driver) and 5.2 k (output stage). Over 100 samples
+       of each of two seeds 3 sigma is @SPREAD@.
+     - `make mismatch` (doc/records/bias_mismatch.md); the 8-sample rows in CI.
+   * - E3
+     - PAE 4.64% at tt against the 10% stretch row, with no attempt recorded.
+     - stretch row unmet without attempts
+     - Three attempts, recorded in the design notes and in `make efficiency`: the lean bias of E1
+       (kept), the driver at 8 mA, and the output stage in class AB at 12 mA quiescent behind a
+       0.6 k feed. Only the first holds every binding row. At 6 dBm out the driver alone takes
+       24 mW and the class-A output stage 48 mW, so 10% needs both stages in class AB, which the
+       compression row at slow does not allow. The row stays unmet at @PAE@ and is listed.
+     - compress at tt prints pae_6dbm_pct; doc/records/efficiency.md; signoff/pending.
+   * - E4
+     - Worst abs(S22) from 57 to 64 GHz was -3.6 dB at fast, -4.8 dB at tt and -6.4 dB at slow.
+       The output collector's own conductance was 2 to 7 mS against the 22 mS that it must see for
+       power, and the output stub tuned it out near 64 GHz.
+     - a driver that reflects what its load returns
+     - The output stub (26 ohm, 130.2 um) and a 7 um DC block centre the collector's tuning, and the
+       interstage (70 ohm stub of 57 um, 10.1 um block) raises the collector's conductance through
+       the output stage's feedback while the collector keeps its load line. Worst abs(S22) is
+       @S22@, with OP1dB @OP1DB@ and a gain drop of @DROP@ at slow. At the ff_wcs crossing it is
+       @S22X@.
+     - own binding row s22 on the sparam bench at every corner; compress at slow; the crossings
+       record.
+   * - E5
+     - S21 tilt from 57 to 64 GHz was 2.71 dB at slow and 2.46 dB at slow_cold (tt 1.64, fast 1.30).
+     - D3's 2 dB target missed at the slow corners
+     - The input match is a quarter-wave pad stub and a 20 ohm line a little over a quarter wave,
+       which matches best near 64 GHz. The tilt is now @TILT@, with too little room under 2 dB for
+       a goal.
+     - own stretch row s21_tilt on the sparam bench at every corner.
+   * - E6
+     - @E6CASE@
+     - a healthy circuit whose solve is fragile
+     - @E6FIX@
+     - @E6COVER@
+   * - E7
+     - On a fresh machine `make` failed, because the system Python had no scipy or scikit-rf and the
+       README gave no set-up step; the results table no longer stood near the README's top.
+     - a newcomer's first command fails
+     - `make` builds its own environment in build/venv from requirements.txt, again whenever that
+       file changes, and puts it on the PATH of every step, including the python3 that signoff's
+       benches start; .ci/run leaves it to make. The README opens with the IP, its block diagram
+       and its results table.
+     - .ci/run on a clean clone with an empty HOME; `make build` from a clone with a bare PATH and
+       an empty HOME.
+   * - E8
+     - CI took 26 min 8 s. The system bench took 640 to 720 s a corner, because a 10 ps maximum step
+       ran through the whole 150 ns wake before its carrier, and compress took 770 to 840 s at tt and
+       slow.
+     - no room for the front end within 30 minutes
+     - The system bench gives no maximum step, so the clock and the bridges pace the wake and the
+       carrier's truncation error the 3 ns after READY, and its post script fails a run with any
+       step after READY longer than an eighth of a carrier period (221 s at tt in place of 613 s,
+       gain unchanged). The drive search's second round runs one drive a goal from a cubic through
+       the first round. The 0.2 ps step of compress stays, because 0.3 ps moves its output by
+       0.05 dB. A whole `.ci/run` takes @CITIME@.
+     - .ci/run on a clean clone, timed in the README.

@@ -265,7 +265,60 @@ in both decks switched ngspice to spice3 gmin stepping, and then the awake opera
 too (standoff and system at ss_bcs, scratch copies of both decks). A second try with
 `.option rshunt=1e12` left both as they were: the asleep operating point still fails, with ngspice
 naming the driver's lower HBT (xdut.xdriver.xq1a) and its self-heating model reporting a NaN power.
-The case stays listed on signoff/pending.
+The next note gives the cause and the fix.
+
+## Awake operating point lost in one mismatch sample
+With the core extracted, seed 23 sample 3 at tt found no operating point in the bias and dcpower
+benches. The first line ngspice printed was "singular matrix: check node
+xdut.xcore.xcascode.stack_mid", and after it dynamic gmin stepping, true gmin stepping, source
+stepping and the transient fallback all failed ("Transient op failed, timestep too small"). The
+singular matrix comes in the first iteration of the plain Newton solve from 0 V (a scratch copy of
+the bias deck with `.option itl1=1`, with KLU as well). stack_mid joins only the ends of xr_bottom
+(rppd) and xr_warm (rsil), and the kit's r3_cmc model carries the current of each resistor end as an
+unknown of its own (the flow(b_re1) and flow(b_re2) vectors of every resistor). At DC the node's own
+row therefore has no diagonal term, and in this sample's first iterate the pivot around it failed. A
+1 Tohm resistor from stack_mid to ground, added at the top of the scratch deck so that the mismatch
+draw stays the same, removes the message.
+
+The plain solve converges in no sample of this bench. Every other sample gives it up after 100
+iterations and is then solved by dynamic gmin stepping. After the singular matrix the same gmin
+stepping fails, but it converges at once when the plain solve is skipped, so the fallbacks inherit
+what the failed solve leaves behind. Every operating point of the benches now starts with gmin
+stepping (`.option noopiter` in benches/supplies.inc). Sample 3 then gives 11.848 mA and 23.404 mA,
+the values that a 2 us ramp of VCC, VDDL and IREF settles at, and 84.35 mW in dcpower. Over 30
+samples of seeds 23 and 7 in bias and 30 samples of seed 23 in dcpower (tt, core extracted) every
+run is solved by gmin stepping. These runs used the bias mirror of the time, before the lean bias
+below.
+
+## Crossing ss_bcs: asleep point needed more than 50 iterations a gmin step
+At ss devices with bcs passives (1.9 V, 85 C, core extracted) the system bench found no asleep
+operating point, and the standoff bench found its awake point but not the asleep one. In system the
+plain Newton solve ran an HBT thermal node to NaN ("The temperature limiting function received NaN",
+and the transient fallback then named xdut.xdriver.xq1a), and every fallback failed after it, as in
+the note above. Starting with gmin stepping fixed system but not standoff.
+
+With `set ngdebug` ngspice prints each gmin step, and in standoff the stepping stalls at 3.19 uS
+from every node to ground. Above that conductance the power-down interlock stays on. At 3.3 uS (a
+scratch copy with `.option rshunt=3e5`) con is at 1.43 V, lines_low at 0.49 V and the output stage
+base at 0.74 V, and the driver's and the output stage's reference devices run 15.9 K and 5.7 K above
+the ambient. Where the interlock lets go, these HBTs drop to zero current within one step, and their
+self-heating nodes take more than the 50 Newton iterations that ngspice gives a gmin step. Each try
+failed until the step factor ran out. With self-heating off (a scratch copy of the kit's HBT model
+with selft=0) the same path goes from 10 uS to 1 uS in one step. The system deck had passed the same
+spot in steps of 0.07 %, and it fails the same way at 86 C. Each gmin step now gets 200 iterations
+(`.option itl2=200`, on the same line of benches/supplies.inc). On scratch copies of the asleep
+point with 50 iterations, standoff failed at 3 of 21 temperatures from 80 C to 90 C and system at 1
+of 9 from 84 C to 86 C. With 200 none failed, and 75 were enough at the three failing standoff
+temperatures. The earlier tries with itl1, gminsteps, srcsteps and rshunt all kept the plain solve
+in front of the stepping.
+
+The interlock has no second state at this crossing. Shut down by EN in a transient from the awake
+point (a scratch copy of the standoff deck), con falls 10.8 ns after EN and the macro settles
+asleep. A lone npn13G2 at zero current also prints the NaN message above about 55 C, and where
+ngspice retries the step it does no harm. At ss_bcs the standoff bench now gives a base path of
+0.366 kohm and system a function gain of 18.20 dB, and every other crossing bench repeats the
+figures of the crossings record within 0.01 %, apart from wake's start currents, which sit at the
+femtoamp floor (`signoff sim` of the crossing benches at ss_bcs).
 
 ## Bias took a sixth of the DC power
 The DC power reached 88.88 mW at tt over the 8 samples, 1.1 mW under its limit (full run, core
@@ -335,3 +388,83 @@ ref2 rose to 1.47 V with the reference conducting: sleep_vce read 1.459 V at slo
 on the schematic (sleep bench). The delay now sits beside the PMOS rows, the coupling is 0.03 fF,
 and sleep_vce is 1.381 V at worst over the four corners and the four crossings (sleep bench, core
 extracted).
+
+## The system bench held a 10 ps step through the wake
+The system bench ran `tran 0.2p 153.2n 0 10p`, and ngspice holds a maximum step through the whole
+run. At tt 15,256 of its 26,217 time points fell in the 150 ns wake before READY, where the carrier
+is off, and the bench took 613 s (`signoff sim signoff/sikpa.toml system --corner tt --samples 0
+-j 2`, core extracted). The deck now gives no maximum step (`tran 3n 153.2n`, which ngspice caps at
+3 ns). The clock and the bridges put breakpoints through the wake, which now takes 940 points, and
+from READY on the truncation error holds the step at 0.26 ps median and 0.99 ps at most, as before.
+gain_db stayed at 22.4733 dB at tt and 25.3105 dB at fast and went from 18.8284 to 18.8282 dB at
+slow, and the output waveform agrees within 0.22% of its peak over the measured window. The bench
+now takes 221 s at tt, 275 s at fast (471 s before, run side by side) and 233 s at slow (449 s).
+READY rises 15 ps later because the clock's ADC bridge samples at the solver's time points. The
+post script now fails a run with any step after READY longer than an eighth of a carrier period.
+
+## compress: the step stays at 0.2 ps
+One 3 ns transient of the compress deck at tt, at -16.1 dBm available, gave 6.059 dBm out at a
+0.1 ps maximum step, 6.036 dBm at 0.2 ps, 5.983 dBm at 0.3 ps, 5.903 dBm at 0.4 ps and 5.854 dBm
+with a 1 ps limit, where the truncation error held the step near 0.39 ps (scratch runs of the
+bench's deck, core extracted). A coarser step moves the figures by more than they may move, so
+0.2 ps stays. The 0.2 ps output sits about 0.03 dB below a converged one, so the compression
+figure errs on the pessimistic side.
+
+## compress: the second round from a cubic
+The drive search already ended in two rounds, 6 transients at tt and 7 at slow (compress bench
+through `signoff sim`, core extracted). A cubic through the first round's four runs predicts the
+later runs within 0.0013 dB, so the second round now runs that estimate alone for each goal, and a
+pair around it only after a miss. It landed on 6.000 dBm at both corners and took 6 transients at
+each. The figures are now read at exactly 6 dBm and 1 dB between the runs either side of each goal,
+so they no longer depend on where a run lands within the 0.05 dB band (PAE moves about 1% of itself
+for every 0.05 dB of output). At tt the gain drop went from 0.42795 to 0.42731 dB, PAE from 4.6435
+to 4.6377% and OP1dB from 8.6369 to 8.6371 dBm. At slow they went from 0.66953 to 0.67005 dB,
+5.0080 to 5.0112% and 7.3107 to 7.3108 dBm.
+
+## make failed on a fresh machine
+`make` ran its Python steps with the system's python3, which has no scipy or scikit-rf on a fresh
+machine, and only `.ci/run` made a virtual environment. The Makefile now builds build/venv from
+requirements.txt, again whenever requirements.txt changes, and exports its bin ahead of the PATH,
+so the `python3 benches/...` commands that signoff starts use it too. A clean clone then built with
+`env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=... FLOW_HOME=... make build`,
+and `make unit` passed the same way. In a planted fault's copy, `make seq` used the copy's own
+environment without rebuilding it (a one-fault configuration through `signoff run --only faults`).
+
+## The output match reflected what the load returned
+With the matches tuned for the extracted core, the worst |S22| from 57 to 64 GHz was -3.57 dB at
+fast, -4.77 dB at tt, -5.97 dB at slow_cold and -6.36 dB at slow (sparam bench, core extracted).
+The output collector looks like about 110 fF in parallel with a small conductance, 2.3 mS at fast
+and 57 GHz, while it must see about 22 mS to deliver its power. The output stub also tuned the
+collector out near 64 GHz, so at 57 GHz its load was about 12 mS more inductive than needed. These
+admittances come from a five-port of the extracted core combined with the line and MIM models, a
+scratch tool that is not kept and that agreed with the sparam bench within 0.01 dB.
+A lighter load on the collector, or more loss in the output match, costs OP1dB (see the next note),
+so the collector keeps its load line and the fix works on the other two terms. A 26 ohm output stub
+of 130.2 um with a 7 um DC block centres the collector's tuning at 60 GHz. The interstage, a 70 ohm
+stub of 57 um with a 10.1 um DC block, is also the source that the output stage's base sees, and
+through the stage's own feedback it raises the collector's conductance from 2.3 to 4.0 mS at fast
+and 57 GHz. On the core of the time the worst |S22| came to -8.48 dB at fast and -9.94 to
+-10.58 dB at the other corners, and compress at slow gave a gain drop of 0.663 dB at 6 dBm and an
+OP1dB of 7.33 dBm, against 0.670 dB and 7.31 dBm on the previous matches (sparam and compress
+benches, core extracted, before the lean bias). The own row s22 holds |S22| at every corner; the
+figures on the present core are in the README's table.
+
+## S22 bought with loss lowered OP1dB
+A first retune on the five-port met |S22| at every corner (-8.59 dB at fast) with the tilt under
+1.83 dB, and it held the collector's swing at 1.04 V a volt of output at slow. It used a 20 ohm,
+156.8 um output stub, which loaded the collector with 24.6 mS in place of 22.1 mS, so the output
+match lost 1.23 dB at 60 GHz in place of 0.79 dB. Compress at slow gave an OP1dB of 7.04 dBm and a
+gain drop of 0.72 dB (core extracted). The final tuning holds that loss near 1 dB and gives
+7.33 dBm, so between the two OP1dB followed the output match's loss almost one for one. The swing
+ratio alone does not guard OP1dB, and the match's loss at 60 GHz is now checked beside it.
+
+## S21 fell across the band at the slow corners
+S21 fell from 19.20 dB at 57 GHz to 16.60 dB at 64 GHz at slow, a tilt of 2.71 dB, and by 2.46 dB
+at slow_cold, against 1.64 dB at tt and 1.30 dB at fast (sparam bench, core extracted). The devices'
+gain falls faster with frequency at slow, and the input match and the interstage peaked below the
+band. The input match is now a 70 ohm shorted stub a quarter wave long, the 23.6 um DC block and a
+20 ohm line of 400 um, a little over a quarter wave. The line transforms the driver's low base
+impedance up to 50 ohm over the whole band and matches best near 64 GHz. Every flatter tuning tried
+on the five-port cost |S11| at 57 GHz or |S22| at fast, so the own row s21_tilt stays a stretch row
+without a goal. The line adds about 0.27 pF to the driver's base node, and the driver still settles
+well within the wake rows (wake bench, core extracted).
