@@ -10,7 +10,7 @@ HOST_PATH := $(subst $(CURDIR)/$(VENV)/bin:,,$(PATH))
 export PATH := $(CURDIR)/$(VENV)/bin:$(HOST_PATH)
 PYTHON := python3
 
-.PHONY: all build venv lines seq typical test unit signoff twotone-sweep driver-sweep crossings mismatch efficiency layout layout-png clean
+.PHONY: all build venv lines seq typical test unit signoff committed twotone-sweep driver-sweep crossings mismatch efficiency layout layout-png clean
 
 all: build typical
 
@@ -57,26 +57,32 @@ unit: build
 signoff: build
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+# Records name the commit that they ran on, so they start only from a committed tree. Each is
+# written in build/ first, so that the record being replaced never counts as a change.
+committed:
+	@git diff --quiet HEAD -- || { echo "make: the tree holds changes; records run only on a committed tree" >&2; exit 1; }
+
 # The longer two-tone sweep; its record is committed, failed runs too.
-twotone-sweep: build
-	$(PYTHON) benches/twotone_sweep.py doc/records/twotone_sweep.md
+twotone-sweep: build committed
+	$(PYTHON) -B -m benches.twotone_sweep doc/records/twotone_sweep.md
 
 # Driver-only drive sweep at slow into the real interstage, kept as a record beside compress.
 # Failed runs are recorded too.
-driver-sweep: build
-	$(PYTHON) benches/driver_sweep.py record doc/records/driver_sweep.md
+driver-sweep: build committed
+	$(PYTHON) -B -m benches.driver_sweep record doc/records/driver_sweep.md
 
 # Crossings of the specification's ranges, outside CI: each corner of benches/crossings.toml runs
 # the benches below; its record is committed, misses and failed runs too. Run with -j4.
 CROSSINGS := slow_cold_2v1 fast_hot_1v9 ss_bcs ff_wcs
 CROSSING_BENCHES := sparam bias standoff ring dcpower pdown wake sleep system compress
 
-crossings: build
+crossings: build committed
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	cat signoff/sikpa.toml benches/crossings.toml > build/crossings/crossings.toml
 	$(MAKE) $(CROSSINGS:%=build/crossings/%.log)
-	benches/crossings_record.sh $(CROSSINGS) > doc/records/crossings.md
+	benches/crossings_record.sh $(CROSSINGS) > build/crossings/record.md; status=$$?; \
+		cp build/crossings/record.md doc/records/crossings.md; exit $$status
 
 build/crossings/%.log:
 	-signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 2 \
@@ -86,12 +92,13 @@ build/crossings/%.log:
 # outside CI; its record is committed, misses too.
 MISMATCH_SEEDS := 23 7
 
-mismatch: build
+mismatch: build committed
 	rm -rf build/mismatch
 	mkdir -p build/mismatch
 	cat signoff/sikpa.toml benches/mismatch.toml > build/mismatch/mismatch.toml
 	$(MAKE) $(MISMATCH_SEEDS:%=build/mismatch/seed_%.log)
-	benches/mismatch_record.sh $(MISMATCH_SEEDS) > doc/records/bias_mismatch.md
+	benches/mismatch_record.sh $(MISMATCH_SEEDS) > build/mismatch/record.md; status=$$?; \
+		cp build/mismatch/record.md doc/records/bias_mismatch.md; exit $$status
 
 build/mismatch/seed_%.log:
 	-signoff sim build/mismatch/mismatch.toml bias --corner tt --samples 100 --seed $* -j 4 \
@@ -101,11 +108,12 @@ build/mismatch/seed_%.log:
 # tree, schematic core, outside CI; its record is committed, misses too. Run with -j2.
 ATTEMPTS := $(basename $(notdir $(wildcard benches/attempts/*.patch)))
 
-efficiency: build
+efficiency: build committed
 	rm -rf build/efficiency
 	mkdir -p build/efficiency
 	$(MAKE) build/efficiency/design.log $(ATTEMPTS:%=build/efficiency/%.log)
-	benches/efficiency_record.sh design $(ATTEMPTS) > doc/records/efficiency.md
+	benches/efficiency_record.sh design $(ATTEMPTS) > build/efficiency/record.md; status=$$?; \
+		cp build/efficiency/record.md doc/records/efficiency.md; exit $$status
 
 build/efficiency/design.log:
 	-benches/efficiency.sh design
@@ -140,11 +148,11 @@ touchstone: build
 	rm -rf build/touchstone
 	signoff sim $(TOUCHSTONE_CONFIG) sparam --corner $$(echo $(TOUCHSTONE_CORNERS) | tr ' ' ,) --samples 0 -j 2 \
 		--out build/touchstone/runs
-	$(PYTHON) benches/touchstone.py build/touchstone/runs $(TOUCHSTONE_CORNERS) -o build/touchstone \
+	$(PYTHON) -B -m benches.touchstone build/touchstone/runs $(TOUCHSTONE_CORNERS) -o build/touchstone \
 		--config $(TOUCHSTONE_CONFIG)
 
 plots: venv
-	$(PYTHON) doc/plots/plots.py
+	$(PYTHON) -B -m doc.plots.plots
 
 # Real-number model: the model bench at each corner, two corners at a time, into build/model/CORNER/.
 # The parameter files that it writes are copied into model/params/, where they are committed.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Gain drop and PAE at 6 dBm out, and OP1dB, at 60 GHz: python3 benches/compress.py TEMPLATE
+"""Gain drop and PAE at 6 dBm out, and OP1dB, at 60 GHz: python3 -m benches.compress TEMPLATE
 
 signoff runs this once a corner with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. The
 template holds the circuit and no analysis, and must contain
@@ -29,11 +29,8 @@ from pathlib import Path
 
 import numpy
 
-# A command bench may write only in its run folder, so no bytecode cache is left beside the scripts.
-sys.dont_write_bytecode = True
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import rfmeasure  # noqa: E402
-from rfmeasure import MeasureError  # noqa: E402
+from benches import rfmeasure
+from benches.rfmeasure import MeasureError
 
 CARRIER_HZ = 60e9
 STOP_S = 3e-9

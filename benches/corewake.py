@@ -4,9 +4,8 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import sikpa_tb  # noqa: E402
-from sikpa_tb import ROOT, BenchError  # noqa: E402
+from benches import sikpa_tb
+from benches.sikpa_tb import ROOT, BenchError
 
 STOP_S = 380e-9
 

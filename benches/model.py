@@ -9,17 +9,11 @@ from pathlib import Path
 
 import numpy
 
-# A command bench may write only in its run folder, so no bytecode cache is left beside the scripts.
-sys.dont_write_bytecode = True
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import model_fit  # noqa: E402
-import rfmeasure  # noqa: E402
-import sikpa_tb  # noqa: E402
-import wake  # noqa: E402
-from compress import amplitude  # noqa: E402
-from model_fit import FitError  # noqa: E402
-from rfmeasure import MeasureError  # noqa: E402
-from sikpa_tb import BenchError  # noqa: E402
+from benches import model_fit, rfmeasure, sikpa_tb, wake
+from benches.compress import amplitude
+from benches.model_fit import FitError
+from benches.rfmeasure import MeasureError
+from benches.sikpa_tb import BenchError
 
 ROOT = sikpa_tb.ROOT
 CARRIER_HZ = 60e9

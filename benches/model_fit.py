@@ -6,7 +6,7 @@ import re
 import numpy
 from scipy import optimize
 
-import wake
+from benches import wake
 
 LOAD_OHM = 50.0
 COMPRESSION_DB = 1.0

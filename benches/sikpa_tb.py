@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from rfmeasure import MeasureError, read_wrdata
+from benches.rfmeasure import MeasureError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 HBT = "npn13g2"

@@ -4,10 +4,9 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import sikpa_tb  # noqa: E402
-from sikpa_tb import BenchError  # noqa: E402
-from wake import crossing  # noqa: E402
+from benches import sikpa_tb
+from benches.sikpa_tb import BenchError
+from benches.wake import crossing
 
 SLEEP_AT_S = 161e-9
 TERMINATIONS = "rp1 rfin 0 50\nrp2 rfout 0 50"

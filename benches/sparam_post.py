@@ -28,10 +28,7 @@ from pathlib import Path
 import numpy
 import skrf
 
-# The post script may write only in the run folder, so no bytecode cache is left beside the scripts.
-sys.dont_write_bytecode = True
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rfmeasure import MeasureError, read_wrdata  # noqa: E402
+from benches.rfmeasure import MeasureError, read_wrdata
 
 GHZ = 1e9
 SWEEP = (1 * GHZ, 110 * GHZ)

@@ -7,8 +7,7 @@ from pathlib import Path
 
 import numpy
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rfmeasure import MeasureError, gain_db, read_wrdata, tone  # noqa: E402
+from benches.rfmeasure import MeasureError, gain_db, read_wrdata, tone
 
 CARRIER_HZ = 60e9
 SETTLE_S = 1e-9

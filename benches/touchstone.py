@@ -9,10 +9,8 @@ from pathlib import Path
 
 import skrf
 
-sys.dont_write_bytecode = True
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rfmeasure import MeasureError  # noqa: E402
-from sparam_post import check_sweep, figures, load  # noqa: E402
+from benches.rfmeasure import MeasureError
+from benches.sparam_post import check_sweep, figures, load
 
 # sparam_post prints six significant digits, so the read-back S21 may differ by that rounding.
 PRINTED_DIGITS = 6

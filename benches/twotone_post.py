@@ -5,8 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rfmeasure import MeasureError, oip3_dbm, read_wrdata, two_tone  # noqa: E402
+from benches.rfmeasure import MeasureError, oip3_dbm, read_wrdata, two_tone
 
 LOW_HZ, HIGH_HZ = 59.5e9, 60.5e9
 WINDOW_S = (1e-9, 3e-9)

@@ -6,10 +6,9 @@ from pathlib import Path
 
 import numpy
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import sikpa_tb  # noqa: E402
-from rfmeasure import MeasureError, settling_error  # noqa: E402
-from sikpa_tb import BenchError  # noqa: E402
+from benches import sikpa_tb
+from benches.rfmeasure import MeasureError, settling_error
+from benches.sikpa_tb import BenchError
 
 STAGES = {"i1": "i(l.xdut.le1)", "i2": "i(l.xdut.le3)"}
 BASES = {"vcb1": "v(xdut.vcb1)", "vcb2": "v(xdut.xcore.vcb2)"}

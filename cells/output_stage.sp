@@ -1,4 +1,4 @@
-* sikpa output stage: npn13G2 cascode, three devices of Nx=10, about 24 mA
+* sikpa output stage: npn13G2 cascode, six lower devices of Nx=5 under three upper of Nx=10, about 24 mA
 .subckt output_stage b c vcb mid e vss
 
 * lower devices, common emitter

@@ -11,13 +11,9 @@ from pathlib import Path
 import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import sikpa_tb  # noqa: E402
-import sleep  # noqa: E402
-import system_post  # noqa: E402
-import wake  # noqa: E402
-from rfmeasure import MeasureError  # noqa: E402
-from sikpa_tb import BenchError  # noqa: E402
+from benches import sikpa_tb, sleep, system_post, wake
+from benches.rfmeasure import MeasureError
+from benches.sikpa_tb import BenchError
 
 CASES = ROOT / "tests" / "cases"
 
@@ -86,7 +82,7 @@ class SystemGain(unittest.TestCase):
                 system_post.measure(Path(folder) / "system.dat")
 
     def test_script_fails_without_its_folder(self):
-        done = subprocess.run([sys.executable, str(ROOT / "benches" / "system_post.py")], capture_output=True, text=True,
+        done = subprocess.run([sys.executable, "-m", "benches.system_post"], capture_output=True, text=True, cwd=ROOT,
                               env={key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"})
         self.assertNotEqual(done.returncode, 0)
 
@@ -94,7 +90,7 @@ class SystemGain(unittest.TestCase):
 class TwoTonePost(unittest.TestCase):
     def test_missing_data_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            done = subprocess.run([sys.executable, str(ROOT / "benches" / "twotone_post.py")], capture_output=True, text=True,
+            done = subprocess.run([sys.executable, "-m", "benches.twotone_post"], capture_output=True, text=True, cwd=ROOT,
                                   env=os.environ | {"SIGNOFF_DIR": folder})
             self.assertNotEqual(done.returncode, 0)
             self.assertNotIn("oip3_dbm =", done.stdout)
@@ -106,7 +102,7 @@ class TwoTonePost(unittest.TestCase):
             + product * (numpy.cos(2 * math.pi * 58.5e9 * time) + numpy.cos(2 * math.pi * 61.5e9 * time))
         with tempfile.TemporaryDirectory() as folder:
             write_wrdata(Path(folder) / "twotone.dat", {"time": time, "v(rfout)": signal})
-            done = subprocess.run([sys.executable, str(ROOT / "benches" / "twotone_post.py")], capture_output=True, text=True,
+            done = subprocess.run([sys.executable, "-m", "benches.twotone_post"], capture_output=True, text=True, cwd=ROOT,
                                   env=os.environ | {"SIGNOFF_DIR": folder})
         self.assertEqual(done.returncode, 0, done.stderr)
         values = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
@@ -288,9 +284,9 @@ class WakeCopyWithoutReset(unittest.TestCase):
             environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
                                         "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_DIR": str(folder),
                                         "SIGNOFF_CORNER": "slow_cold", "SIGNOFF_VDD": "1.9", "SIGNOFF_VDDL": "1.08"}
-            copy = ("import sys, wake\nwake.STIMULUS = \'\'\'vrst rst_src 0 dc {vddl}\nven en_src 0 pwl(0 0 0.1n 0 0.2n {vddl})\n"
+            copy = ("import sys\nfrom benches import wake\nwake.STIMULUS = \'\'\'vrst rst_src 0 dc {vddl}\nven en_src 0 pwl(0 0 0.1n 0 0.2n {vddl})\n"
                     "rp1 rfin 0 50\nrp2 rfout 0 50\'\'\'\nsys.exit(wake.main())\n")
-            done = subprocess.run([sys.executable, "-c", copy], cwd=ROOT / "benches", capture_output=True, text=True, env=environment)
+            done = subprocess.run([sys.executable, "-c", copy], cwd=ROOT, capture_output=True, text=True, env=environment)
         # A copy that can't run is an error here, never one of the expected failures below.
         if done.returncode != 0:
             raise RuntimeError(f"the wake copy did not run: {done.stderr.strip()[-400:]}")

@@ -15,10 +15,8 @@ import numpy
 from scipy import integrate, optimize
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import compress  # noqa: E402
+from benches import compress
 
-SCRIPT = ROOT / "benches" / "compress.py"
 TEMPLATE = ROOT / "tests" / "cases" / "compress_limiter.sp"
 CELLS = ROOT / "tests" / "cases" / "compress_limiter_cells.sp"
 HEADER = "* test corner\n.temp 27\n.param vdd=2.0\n.param vddl=1.2\n.option reltol=1e-4\n"
@@ -277,7 +275,7 @@ class Command(unittest.TestCase):
         self.folder.cleanup()
 
     def command(self, template=TEMPLATE, environment=None):
-        return subprocess.run([sys.executable, str(SCRIPT), str(template)], capture_output=True, text=True,
+        return subprocess.run([sys.executable, "-m", "benches.compress", str(template)], capture_output=True, text=True,
                               env=environment or self.environment, cwd=ROOT, timeout=600)
 
     def refused(self, done, words):

@@ -2,7 +2,6 @@
 
 import math
 import subprocess
-import sys
 import tempfile
 import unittest
 from pathlib import Path
@@ -10,10 +9,8 @@ from pathlib import Path
 import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import model  # noqa: E402
-import model_fit  # noqa: E402
-from model_fit import FitError  # noqa: E402
+from benches import model, model_fit
+from benches.model_fit import FitError
 
 CASE = ROOT / "tests" / "cases" / "model_params.svh"
 

@@ -1,4 +1,4 @@
-"""doc/plots/plots.py on made-up Touchstone files and model records."""
+"""doc.plots.plots on made-up Touchstone files and model records."""
 
 import shutil
 import subprocess
@@ -11,7 +11,6 @@ import numpy
 import skrf
 
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "doc" / "plots" / "plots.py"
 CORNERS = ["tt", "slow", "slow_cold", "fast"]
 MOST_BYTES = 120_000
 
@@ -76,7 +75,7 @@ class Plots(unittest.TestCase):
         self.folder.cleanup()
 
     def run_script(self, *plots):
-        command = [sys.executable, str(SCRIPT), *plots, "--touchstone", str(self.touchstone), "--model", str(self.model),
+        command = [sys.executable, "-m", "doc.plots.plots", *plots, "--touchstone", str(self.touchstone), "--model", str(self.model),
                    "-o", str(self.output)]
         return subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
 
@@ -137,8 +136,7 @@ class Plots(unittest.TestCase):
         self.assertIn("run of the model records is unknown", done.stderr)
 
     def test_sequencer_edges(self):
-        sys.path.insert(0, str(SCRIPT.parent))
-        import plots
+        from doc.plots import plots
 
         path = self.model / "slow" / "run" / "spec" / "model" / "slow"
         write_wake_dat(path / "wake.dat", 18.7, 38.9)

@@ -1,12 +1,10 @@
 """Results tables of the README and the datasheet."""
 
-import sys
 import tempfile
 import unittest
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
-import results  # noqa: E402
+from doc import results
 
 HIGH = {"name": "gain", "figure": "sparam.s21_60g_db", "min": 10, "unit": "dB"}
 LOW = {"name": "current", "figure": "pdown.i_pd_ua", "max": 5, "unit": "uA"}

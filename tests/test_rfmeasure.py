@@ -2,7 +2,6 @@
 
 import math
 import subprocess
-import sys
 import tempfile
 import unittest
 from pathlib import Path
@@ -10,9 +9,8 @@ from pathlib import Path
 import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import rfmeasure  # noqa: E402
-from rfmeasure import MeasureError  # noqa: E402
+from benches import rfmeasure
+from benches.rfmeasure import MeasureError
 
 F = 60e9
 W = 2 * math.pi * F

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "benches" / "sparam_post.py"
+SCRIPT = ["-m", "benches.sparam_post"]
 EXAMPLE = ROOT / "tests" / "cases" / "sparam_pad.sp"
 NAMES = ("s21_60g_db", "s11_max_57_64g_db", "mu_min_1_110g", "s22_max_57_64g_db", "s21_tilt_57_64g_db")
 GHZ = 1e9
@@ -37,7 +37,7 @@ def write_dat(folder, frequency, s11, s21, s12, s22):
 
 def run(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment, cwd=ROOT)
+    return subprocess.run([sys.executable, *SCRIPT], capture_output=True, text=True, env=environment, cwd=ROOT)
 
 
 def mu_by_hand(s11, s12, s21, s22):
@@ -224,7 +224,7 @@ class Refused(unittest.TestCase):
 
     def test_no_run_folder(self):
         environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-        done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment, cwd=ROOT)
+        done = subprocess.run([sys.executable, *SCRIPT], capture_output=True, text=True, env=environment, cwd=ROOT)
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("SIGNOFF_DIR", done.stderr)
 

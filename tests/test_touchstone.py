@@ -11,9 +11,7 @@ import numpy
 import skrf
 
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "benches" / "touchstone.py"
-sys.path.insert(0, str(ROOT / "tests"))
-from test_sparam_post import sweep, write_dat  # noqa: E402
+from test_sparam_post import sweep, write_dat
 
 
 def two_port(frequency):
@@ -50,7 +48,7 @@ class Convert(unittest.TestCase):
         return folder
 
     def run_script(self, *corners):
-        command = [sys.executable, str(SCRIPT), str(self.runs), *corners, "-o", str(self.output), "--config", "signoff/sikpa.toml"]
+        command = [sys.executable, "-m", "benches.touchstone", str(self.runs), *corners, "-o", str(self.output), "--config", "signoff/sikpa.toml"]
         return subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
 
     def test_known_two_port(self):

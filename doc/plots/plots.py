@@ -17,12 +17,11 @@ import numpy  # noqa: E402
 import skrf  # noqa: E402
 from PIL import Image  # noqa: E402
 
-sys.dont_write_bytecode = True
+from benches.rfmeasure import MeasureError, read_wrdata  # noqa: E402
+from benches.sparam_post import mu  # noqa: E402
+from benches.touchstone import view  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-from rfmeasure import MeasureError, read_wrdata  # noqa: E402
-from sparam_post import mu  # noqa: E402
-from touchstone import view  # noqa: E402
 
 CORNERS = ["tt", "slow", "slow_cold", "fast"]
 COLOURS = {"tt": "#1f77b4", "slow": "#d62728", "slow_cold": "#9467bd", "fast": "#2ca02c"}

@@ -1,0 +1,1 @@
+"""Benches of sikpa and the measurements that they share; run each as python3 -m benches.NAME."""
