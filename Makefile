@@ -105,21 +105,26 @@ build/mismatch/seed_%.log:
 		--out build/mismatch/seed_$* > $@ 2>&1; echo "exit status $$?" >> $@
 
 # Efficiency attempts: the design and each patch of benches/attempts/ on a copy of the committed
-# tree, schematic core, outside CI; its record is committed, misses too. Run with -j2.
+# tree, outside CI; its record is committed, misses too. Run with -j2. The attempts change the bias
+# mirror and not its drawing, so they simulate it from its schematic, and design_mirror_schematic
+# is the design on that same footing; design itself is simulated as in CI.
 ATTEMPTS := $(basename $(notdir $(wildcard benches/attempts/*.patch)))
 
 efficiency: build committed
 	rm -rf build/efficiency
 	mkdir -p build/efficiency
-	$(MAKE) build/efficiency/design.log $(ATTEMPTS:%=build/efficiency/%.log)
-	benches/efficiency_record.sh design $(ATTEMPTS) > build/efficiency/record.md; status=$$?; \
+	$(MAKE) build/efficiency/design.log build/efficiency/design_mirror_schematic.log $(ATTEMPTS:%=build/efficiency/%.log)
+	benches/efficiency_record.sh design design_mirror_schematic $(ATTEMPTS) > build/efficiency/record.md; status=$$?; \
 		cp build/efficiency/record.md doc/records/efficiency.md; exit $$status
 
 build/efficiency/design.log:
-	-benches/efficiency.sh design
+	-benches/efficiency.sh design extracted
+
+build/efficiency/design_mirror_schematic.log:
+	-benches/efficiency.sh design_mirror_schematic schematic
 
 build/efficiency/%.log:
-	-benches/efficiency.sh $* benches/attempts/$*.patch
+	-benches/efficiency.sh $* schematic benches/attempts/$*.patch
 
 # drawn core: one GDS a leaf block and the top cell, from the kit's PCells
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

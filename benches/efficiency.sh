@@ -1,14 +1,20 @@
 #!/usr/bin/env bash
-# One configuration of `make efficiency`: the design, or the design with one attempt's patch, with
-# the bias mirror as a schematic. Usage: benches/efficiency.sh NAME [PATCH]; writes build/efficiency/NAME.log.
+# One configuration of `make efficiency`: the design, or the design with one attempt's patch.
+# Usage: benches/efficiency.sh NAME VIEW [PATCH], where VIEW says how the bias mirror is simulated
+# (extracted, as in CI, or schematic); writes build/efficiency/NAME.log.
 set -u
 name=$1
-patch=${2:-}
+view=$2
+patch=${3:-}
 root=$PWD
 work=build/efficiency/$name
 log=build/efficiency/$name.log
 rm -rf "$work"
 mkdir -p "$work"
+case $view in
+    extracted|schematic) ;;
+    *) echo "exit status 1: no bias mirror view '$view'" > "$log"; exit 1 ;;
+esac
 
 # a copy of the committed tree, so that an attempt never touches the working one
 git archive HEAD | tar -x -C "$work" || { echo "exit status 1: no copy of the tree" > "$log"; exit 1; }
@@ -20,10 +26,11 @@ fi
 mkdir -p "$work/build"
 ln -s "$root/build/venv" "$work/build/venv"
 
-# The attempts change the bias mirror and not its drawing, so it is simulated from its schematic,
-# and the other three leaf blocks of the core from their layouts as in CI.
+# The attempts change the bias mirror and not its drawing, so they simulate it from its schematic.
 cd "$work"
-sed -i '/^name = "bias_mirror"$/{n;d}' signoff/sikpa.toml
+if [ "$view" = schematic ]; then
+    sed -i '/^name = "bias_mirror"$/{n;d}' signoff/sikpa.toml
+fi
 {
     make -s lines seq layout > make.log 2>&1 || { echo "exit status 1: the build failed"; exit 1; }
     signoff sim signoff/sikpa.toml sparam dcpower bias --corner tt,slow,slow_cold,fast --samples 0 -j 2 --out runs/small
