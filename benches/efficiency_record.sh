@@ -12,9 +12,10 @@ attempts change the bias mirror and not its drawing, so each attempt, the design
 benches/attempts/ applied to a copy of the tree, simulates the bias mirror from its schematic, and
 "design_mirror_schematic" is the design on that same footing, the baseline of the attempts. The
 matches were tuned with the mirror extracted, whose wiring loads the driver's base and the output
-stage's base, so with its schematic S11 reads worse than in CI. Every configuration ran sparam, dcpower and bias at the four corners and compress and
-twotone at tt and slow through \`signoff sim\`. A row line that misses may be one that the locked
-limits hold at another corner only, or a stretch row. Misses and failed runs are kept as they came.
+stage's base, so with its schematic S11 reads worse than in CI. Every configuration ran sparam,
+dcpower and bias at the four corners and compress and twotone at tt and slow through \`signoff
+sim\`. A row line that misses may be one that the locked limits hold at another corner only, or a
+stretch row. Misses and failed runs are kept as they came.
 
 TEXT
 status=0
