@@ -72,7 +72,7 @@ driver-sweep: build committed
 	$(PYTHON) -B -m benches.driver_sweep record doc/records/driver_sweep.md
 
 # Crossings of the specification's ranges, outside CI: each corner of benches/crossings.toml runs
-# the benches below; its record is committed, misses and failed runs too. Run with -j4.
+# the benches below; its record is committed, misses and failed runs too. Run with -j2.
 CROSSINGS := slow_cold_2v1 fast_hot_1v9 ss_bcs ff_wcs
 CROSSING_BENCHES := sparam bias standoff ring dcpower pdown wake sleep system compress
 

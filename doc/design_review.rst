@@ -5,9 +5,10 @@ The plan of sikpa was reviewed before any design work, by reviewers who had no p
 given only the requirements and the plan. A second reading of the plan later raised three more cases
 (S1 to S3). Each line below gives the failing case, how bad it was, what the design does about it, and
 the test or run that now covers it. The failing cases are the reviewers' own, worked by hand from the
-model cards, and their figures are theirs. Figures of this design come from the schematic, either from
-the full sign-off run (`signoff run signoff/sikpa.toml`, whose table is in the README) or, where a
-line says so, from a scratch copy of the project that is not kept.
+model cards, and their figures are theirs. Figures of the fixes come from the first circuit's
+schematic, from its full sign-off run (`signoff run signoff/sikpa.toml`) or, where a line says so,
+from a scratch copy of the project that is not kept, unless a line names a record. The sections
+below carry the later reviews, and the README's table gives today's figures.
 
 .. list-table::
    :header-rows: 1
@@ -81,8 +82,9 @@ line says so, from a scratch copy of the project that is not kept.
      - The driver runs at 12 mA and the interstage presents it a resistive load near 50 ohm, so the
        output stage takes most of the compression budget.
      - compress at slow, and the driver-only drive sweep into its interstage (`make driver-sweep`,
-       doc/records/driver_sweep.md): driver P1dB 6.51 dBm, and 0.17 dB of driver compression at
-       6 dBm out.
+       doc/records/driver_sweep.md, tree b0ffb08): 0.18 dB of driver compression at 6 dBm out, but
+       a driver P1dB of 4.24 dBm into the interstage, under the plan's 6 dBm budget, since the
+       retune for S22 (E4). That budget is listed in signoff/pending as driver_p1db.
    * - R9
      - A plain cmim bypass carries 20 to 25 pH and turns inductive above 15 GHz, which makes the
        common-base device a negative resistance; capacitance-only models hide it.
@@ -141,8 +143,9 @@ four corners. The reviewers reran the project's benches from a clean clone with 
 CI corners and at crossings of the specification's ranges (extra corners in a scratch
 configuration), and read the waveforms and S-parameters. Their figures below are from that
 schematic. The figures of the fixes are from the extracted core (the four leaf blocks of
-sikpa_core from their layouts, the driver and the lines from their schematics) in the full run whose
-table is in the README, unless a line names another run.
+sikpa_core from their layouts, the driver and the lines from their schematics) as it stood after
+these fixes, in the clean-clone full run at c4ce2c3, unless a line names another run. The matches
+and the bias have changed since (E1 to E5), and the README's table gives today's figures.
 
 .. list-table::
    :header-rows: 1
@@ -252,9 +255,11 @@ stands on the pending list.
        three at 0.4 mA for the output stage, and an rsil emitter resistor makes up the Vbe step
        between the densities. The mirror draws 2.3 mA with its copy and pgate lines, and the
        cascode-base bias 0.85 mA after its replica went to a follower's size. DC power at tt is
-       @DCPOWER@ over the 8 samples. At 2.1 V it is 79.7 to 85.9 mW over the four corners and the
-       four crossings at -20 C and 85 C (dcpower bench with `--at vdd=2.1 --at temp=-20,85` on the
-       crossings configuration of `make crossings`). The stage currents hold within 4.0% of
+       78.42 to 81.10 mW over the 8 samples. At 2.1 V it is 79.7 to 85.9 mW over the four corners
+       and the four crossings at -20 C and 85 C (dcpower bench with `--at vdd=2.1 --at
+       temp=-20,85` on the crossings configuration of `make crossings`, tree b0ffb08). The DC power
+       aim of 80 mW at tt is missed by 1.1 mW in one sample (bias_overhead, review case G5). The
+       stage currents hold within 4.0% of
        typical at the corners and 4.6% at the crossings, against 3.5% and 2.9% before, because a
        low-density reference loses more of its current to its stage's base current at low beta.
      - dc_power over 8 samples and the bias rows at every corner in CI; the crossings record.
@@ -265,16 +270,20 @@ stands on the pending list.
      - A low-density reference spreads less in Vbe for the same area spread, and the output
        stage's lower devices are now six of Nx = 5, because the kit spreads every npn13G2 by 10%
        whatever its Nx. The ballasts are 10 k (driver) and 5.2 k (output stage). Over 100 samples
-       of each of two seeds 3 sigma is @SPREAD@.
+       of each of two seeds 3 sigma is 5.4 and 6.3% (driver) and 5.2 and 5.4% (output stage),
+       against the 7% target, and the worst single sample 6.9% (doc/records/bias_mismatch.md, tree
+       1b00d0a, whose circuits are those of the run below).
      - `make mismatch` (doc/records/bias_mismatch.md); the 8-sample rows in CI.
    * - E3
      - PAE 4.64% at tt against the 10% stretch row, with no attempt recorded.
      - stretch row unmet without attempts
-     - Three attempts, recorded in the design notes and in `make efficiency`: the lean bias of E1
-       (kept), the driver at 8 mA, and the output stage in class AB at 12 mA quiescent behind a
-       0.6 k feed. Only the first holds every binding row. At 6 dBm out the driver alone takes
-       24 mW and the class-A output stage 48 mW, so 10% needs both stages in class AB, which the
-       compression row at slow does not allow. The row stays unmet at @PAE@ and is listed.
+     - Three attempts, recorded in the design notes and by `make efficiency`
+       (doc/records/efficiency.md, tree 97f6d3d): the lean bias of E1 (kept, 5.06% at tt), the
+       driver at 8 mA (5.65%, gain drop 0.89 dB at slow), and the output stage in class AB at
+       12 mA quiescent behind a 0.6 k ballast (6.69%, gain drop 1.55 dB and OP1dB 3.96 dBm at slow).
+       Only the first holds every binding row with margin. The class-AB attempt kept the matches of
+       the class-A stage, so it does not show that 10% is out of reach. The row stays unmet at
+       5.06% and is listed (pae_stretch).
      - compress at tt prints pae_6dbm_pct; doc/records/efficiency.md; signoff/pending.
    * - E4
      - Worst abs(S22) from 57 to 64 GHz was -3.6 dB at fast, -4.8 dB at tt and -6.4 dB at slow.
@@ -284,22 +293,33 @@ stands on the pending list.
      - The output stub (26 ohm, 130.2 um) and a 7 um DC block centre the collector's tuning, and the
        interstage (70 ohm stub of 57 um, 10.1 um block) raises the collector's conductance through
        the output stage's feedback while the collector keeps its load line. Worst abs(S22) is
-       @S22@, with OP1dB @OP1DB@ and a gain drop of @DROP@ at slow. At the ff_wcs crossing it is
-       @S22X@.
+       -9.08 dB (fast), with OP1dB 7.18 dBm and a gain drop of 0.69 dB at slow. At the ff_wcs
+       crossing it is -7.71 dB, a miss that is listed (crossing_s22, review case G1).
      - own binding row s22 on the sparam bench at every corner; compress at slow; the crossings
        record.
    * - E5
      - S21 tilt from 57 to 64 GHz was 2.71 dB at slow and 2.46 dB at slow_cold (tt 1.64, fast 1.30).
      - D3's 2 dB target missed at the slow corners
      - The input match is a quarter-wave pad stub and a 20 ohm line a little over a quarter wave,
-       which matches best near 64 GHz. The tilt is now @TILT@, with too little room under 2 dB for
-       a goal.
+       which matches best near 64 GHz. The tilt is now 2.01 dB at slow and 1.98 dB at slow_cold
+       (1.69 dB tt, 1.88 dB fast), so the 2 dB target is missed by a little at slow and listed
+       (s21_tilt_stretch, review case G2).
      - own stretch row s21_tilt on the sparam bench at every corner.
    * - E6
-     - @E6CASE@
+     - With the core extracted, seed 23 sample 3 at tt found no awake operating point in bias and
+       dcpower: a singular matrix at xcascode.stack_mid, after which gmin stepping, source stepping
+       and the transient fallback all failed, though a 2 us ramp of the supplies settled at 11.85
+       and 23.40 mA. At ss devices with bcs passives (1.9 V, 85 C) standoff and system found no
+       asleep operating point.
      - a healthy circuit whose solve is fragile
-     - @E6FIX@
-     - @E6COVER@
+     - Every operating point of the benches now starts with gmin stepping (`.option noopiter` in
+       benches/supplies.inc), because a failed plain Newton solve left the fallbacks a start that
+       they could not leave, and each gmin step gets 200 iterations (`itl2=200`), because where
+       the power-down interlock lets go at ss_bcs the HBTs' self-heating nodes need more than 50.
+       Sample 3 now gives 11.848 and 23.404 mA, and at ss_bcs standoff gives a base path of
+       0.366 kohm and system 17.6 dB (crossings record, tree b0ffb08).
+     - every bench in CI through benches/supplies.inc; the ss_bcs crossing in `make crossings`;
+       `make mismatch`, where all 200 samples of two seeds solve.
    * - E7
      - On a fresh machine `make` failed, because the system Python had no scipy or scikit-rf and the
        README gave no set-up step; the results table no longer stood near the README's top.
@@ -320,5 +340,77 @@ stands on the pending list.
        step after READY longer than an eighth of a carrier period (221 s at tt in place of 613 s,
        gain unchanged). The drive search's second round runs one drive a goal from a cubic through
        the first round. The 0.2 ps step of compress stays, because 0.3 ps moves its output by
-       0.05 dB. A whole `.ci/run` takes @CITIME@.
+       0.05 dB. A whole `.ci/run` on a clean clone took 19 min 38 s
+       at d353587 (the amplifier's rows 801 s, its six faults 193 s).
      - .ci/run on a clean clone, timed in the README.
+
+Review of the efficiency landing
+--------------------------------
+
+The landing of the lean bias and the retuned matches was reviewed again from a clean clone, with
+`signoff sim` at ten further corners inside the specification's ranges, 100 mismatch samples of
+each of two further seeds and the S-parameters read with the textbook formulas. Every locked row
+was met at all of them. The cases below are the margins and loose ends that were found, with the
+reviewers' figures. Those still open stand on the pending list under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - G1
+     - The own binding row s22 read -7.72 dB with ff devices and wcs passives at 2.1 V and 85 C, and
+       -7.71 dB at the ff_wcs crossing, against -9.08 dB at worst at the CI corners; 30 mismatch
+       samples at tt spread abs(S22) from -10.73 to -8.46 dB.
+     - own binding row missed inside the ranges
+     - Open: an output match whose S22 depends less on the collector's conductance and on the
+       passives' corner, once the core's wiring is extracted (crossing_s22).
+     - s22 at every CI corner; the crossings record (-7.71 dB at ff_wcs, tree b0ffb08).
+   * - G2
+     - S21 peaks at 55 to 57 GHz, below the channel, and the tilt from 57 to 64 GHz reads 2.01 dB
+       at slow, so the stretch row s21_tilt prints unmet.
+     - response centred below the channel
+     - Open: the matches centred again on the extracted wiring (s21_tilt_stretch).
+     - s21_tilt at every corner.
+   * - G3
+     - mu is least at 110 GHz (1.071 at fast), where before it was least at 1 GHz.
+     - stability margin of 0.07
+     - Open: mu to be held at 1.05 or more after the core's wiring is extracted.
+     - mu at every corner.
+   * - G4
+     - The documents of the landing stopped half-way: template markers in E1 to E8, a results
+       table from an older run, no efficiency attempt in the design notes, records from dirty
+       trees, a stale title line and a stale figure in a configuration comment.
+     - documents that contradict the design
+     - Fixed. Each record target of the Makefile now starts only from a committed tree and writes
+       its record in build/ before copying it, because the record being replaced had counted as a
+       change and marked every rerun dirty. The records, the model parameters and the plots were
+       made again from committed trees, and the README, the datasheet and this table from one
+       clean-clone run.
+     - each record's tree line; the run line of the README's table.
+   * - G5
+     - The bias draws 3.15 mA against the 2.5 mA aim of E1, and DC power reached 81.10 mW at tt
+       over the 8 samples against its 80 mW aim.
+     - design aim missed by a little
+     - Open: trim the copy and pgate lines, or keep the figures as the aim's record
+       (bias_overhead).
+     - dc_power over 8 samples.
+   * - G6
+     - The class-AB attempt ran with the matches of the class-A stage, so its gain drop and OP1dB
+       at slow belong to a mis-loaded stage, and the row's claim to be out of reach was not shown.
+     - out-of-reach claim not shown
+     - Open: a fourth attempt with the output load set for its peak current. The pending reason no
+       longer claims the row out of reach (pae_stretch).
+     - `make efficiency`.
+   * - G7
+     - With VCC ramped up and VDDL at 0 V, the level shifters' latches rest half-way, VCC draws 20
+       to 104 uA across the corners and boff falls to about 0.1 V, which releases the stage-base
+       pull-downs.
+     - no defined state at power-up
+     - Open: a defined asleep state for each latch without VDDL, with pd_switches redrawn
+       (supply_order).
+     - an own row on a bench that ramps VCC before VDDL, to come with the fix.

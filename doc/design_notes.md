@@ -468,3 +468,36 @@ impedance up to 50 ohm over the whole band and matches best near 64 GHz. Every f
 on the five-port cost |S11| at 57 GHz or |S22| at fast, so the own row s21_tilt stays a stretch row
 without a goal. The line adds about 0.27 pF to the driver's base node, and the driver still settles
 well within the wake rows (wake bench, core extracted).
+
+## Efficiency: three attempts
+PAE at 6 dBm out was 4.64 % at tt against the 10 % stretch row (full run at c4ce2c3, core
+extracted). Three attempts were made, and `make efficiency` runs each again on a committed tree
+(doc/records/efficiency.md, tree 97f6d3d). The lean bias changed the design itself and was kept.
+The other two are patches of benches/attempts/ that change the bias mirror and not its drawing, so
+they simulate the mirror from its schematic and are compared with the design on that same footing
+(design_mirror_schematic in the record). Neither retunes the matches.
+
+| Figure | Lean bias (the design, as in CI) | Design, mirror schematic | Driver at 8 mA | Output stage in class AB |
+|---|---|---|---|---|
+| PAE at tt | 5.06 % | 5.06 % | 5.65 % | 6.69 % |
+| Gain drop at 6 dBm out, slow | 0.69 dB | 0.71 dB | 0.89 dB | 1.55 dB |
+| OP1dB, slow | 7.18 dBm | 7.09 dBm | 6.37 dBm | 3.96 dBm |
+| S21 at 60 GHz, slow | 17.97 dB | 18.53 dB | 17.78 dB | 16.84 dB |
+| OIP3, tt | 20.51 dBm | 20.37 dBm | 20.38 dBm | 17.77 dBm |
+| DC power, tt (no mismatch) | 78.72 mW | 78.72 mW | 70.33 mW | 53.31 mW |
+
+The lean bias (see "Bias took a sixth of the DC power") cut about 3.5 mA of overhead and moved PAE
+from 4.64 % to 5.06 %. Overhead is a small share of a class-A amplifier's supply current, so it
+cannot go much further.
+
+The driver at 8 mA (ten devices at 0.8 mA, six reference copies in place of eight) saves 8.4 mW
+and reaches 5.65 %. The driver then gives up 0.8 dB of OP1dB at slow, and the gain drop at 6 dBm
+rises to 0.89 dB, past the 0.8 dB that we keep as margin under the 1 dB limit.
+
+The class-AB attempt runs the output stage at 12 mA quiescent behind a 0.6 k ballast, so that its
+base can follow the rising base current under drive. It saves 25 mW and reaches 6.69 %, but at
+slow it compresses 1.55 dB at 6 dBm out and its OP1dB falls to 3.96 dBm, which breaks the locked
+compression row. The output match and the interstage were left as tuned for the 24 mA class-A
+stage, so the stage's load was never set for its class-AB current, and this attempt does not show
+what a class-AB stage with its own load can do. That needs the load set for the stage's peak
+current, and the row stays unmet at 5.06 % in the meantime (signoff/pending).
