@@ -105,23 +105,23 @@ build/mismatch/seed_%.log:
 		--out build/mismatch/seed_$* > $@ 2>&1; echo "exit status $$?" >> $@
 
 # Efficiency attempts: the design and each patch of benches/attempts/ on a copy of the committed
-# tree, outside CI; its record is committed, misses too. Run with -j2. The attempts change the bias
-# mirror and not its drawing, so they simulate it from its schematic, and design_mirror_schematic
-# is the design on that same footing; design itself is simulated as in CI.
+# tree, outside CI; its record is committed, misses too. Run with -j2. The attempts change the
+# core's schematic and not its drawing, so they simulate the core from its schematic, and
+# design_core_schematic is the design on that same footing; design itself is simulated as in CI.
 ATTEMPTS := $(basename $(notdir $(wildcard benches/attempts/*.patch)))
 
 efficiency: build committed
 	rm -rf build/efficiency
 	mkdir -p build/efficiency
-	$(MAKE) build/efficiency/design.log build/efficiency/design_mirror_schematic.log $(ATTEMPTS:%=build/efficiency/%.log)
-	benches/efficiency_record.sh design design_mirror_schematic $(ATTEMPTS) > build/efficiency/record.md; status=$$?; \
+	$(MAKE) build/efficiency/design.log build/efficiency/design_core_schematic.log $(ATTEMPTS:%=build/efficiency/%.log)
+	benches/efficiency_record.sh design design_core_schematic $(ATTEMPTS) > build/efficiency/record.md; status=$$?; \
 		cp build/efficiency/record.md doc/records/efficiency.md; exit $$status
 
 build/efficiency/design.log:
 	-benches/efficiency.sh design extracted
 
-build/efficiency/design_mirror_schematic.log:
-	-benches/efficiency.sh design_mirror_schematic schematic
+build/efficiency/design_core_schematic.log:
+	-benches/efficiency.sh design_core_schematic schematic
 
 build/efficiency/%.log:
 	-benches/efficiency.sh $* schematic benches/attempts/$*.patch

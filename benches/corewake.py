@@ -26,13 +26,11 @@ def main():
     try:
         settings = sikpa_tb.environment()
         folder = Path(settings["dir"])
-        cells = [ROOT / "cells" / name for name in ("sikpa.sp", "sikpa_core.sp", "driver.sp")]
-        probes = sikpa_tb.hbt_probes([Path(settings["netlist"]).read_text(), *(cell.read_text() for cell in cells)],
-                                     nodes=sikpa_tb.TOP_NODES)
+        probes = sikpa_tb.amplifier_probes(settings)
         vectors = ["v(cb_en)", "v(bias_en)", *sikpa_tb.probe_vectors(probes)]
         control = [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}",
                    f"tran 0.1n {STOP_S * 1e9:g}n 0 0.2n", f"wrdata corewake.dat {' '.join(vectors)}", ".endc"]
-        # The driver stays a schematic, so the deck brings its cell; the core's leaves come extracted.
+        # The driver stays a schematic here, so the deck brings its cell; the core comes extracted.
         circuit = [f".include {ROOT}/cells/sikpa.sp", f".include {ROOT}/cells/driver.sp",
                    f".include {ROOT}/benches/supplies.inc"]
         log = sikpa_tb.run(folder, "corewake", sikpa_tb.deck("corewake: enable edges of the core", settings,

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # One configuration of `make efficiency`: the design, or the design with one attempt's patch.
-# Usage: benches/efficiency.sh NAME VIEW [PATCH], where VIEW says how the bias mirror is simulated
+# Usage: benches/efficiency.sh NAME VIEW [PATCH], where VIEW says how the core is simulated
 # (extracted, as in CI, or schematic); writes build/efficiency/NAME.log.
 set -u
 name=$1
@@ -13,7 +13,7 @@ rm -rf "$work"
 mkdir -p "$work"
 case $view in
     extracted|schematic) ;;
-    *) echo "exit status 1: no bias mirror view '$view'" > "$log"; exit 1 ;;
+    *) echo "exit status 1: no core view '$view'" > "$log"; exit 1 ;;
 esac
 
 # a copy of the committed tree, so that an attempt never touches the working one
@@ -26,10 +26,11 @@ fi
 mkdir -p "$work/build"
 ln -s "$root/build/venv" "$work/build/venv"
 
-# The attempts change the bias mirror and not its drawing, so they simulate it from its schematic.
+# The attempts change the core's schematic and not its drawing, so they simulate the core from its
+# schematic.
 cd "$work"
 if [ "$view" = schematic ]; then
-    sed -i '/^name = "bias_mirror"$/{n;d}' signoff/sikpa.toml
+    sed -i '/^name = "sikpa_core"$/{n;d}' signoff/sikpa.toml
 fi
 {
     make -s lines seq layout > make.log 2>&1 || { echo "exit status 1: the build failed"; exit 1; }

@@ -117,10 +117,14 @@ def subcircuits(text):
 
 
 def hbt_probes(texts, instance="xdut", top="sikpa", nodes=None):
-    """(path, collector vector, emitter vector, collector-current vector) for every npn13G2 under the instance."""
+    """(path, collector vector, emitter vector, collector-current vector) for every npn13G2 under the instance.
+
+    The first text that defines a subcircuit wins, as in ngspice, so the extracted netlist goes first.
+    """
     library = {}
     for text in texts:
-        library.update(subcircuits(text))
+        for name, body in subcircuits(text).items():
+            library.setdefault(name, body)
     if top not in library:
         raise BenchError(f"the netlists define no subcircuit {top}")
     ports = library[top][0]
@@ -147,11 +151,23 @@ def hbt_probes(texts, instance="xdut", top="sikpa", nodes=None):
 TOP_NODES = ["rfin", "rfout", "vcc", "vddl", "0", "iref", "cb_en", "bias_en"]
 
 
+def schematic(path):
+    """The text of a schematic file followed by the files that it includes, in turn."""
+    path = Path(path)
+    text = path.read_text()
+    parts = [text]
+    for name in re.findall(r"(?im)^\.include\s+(\S+)", text):
+        included = (path.parent / name.strip("'\"")).resolve()
+        if included.suffix == ".sp" and included.parent == ROOT / "cells":
+            parts.append(schematic(included))
+    return "\n".join(parts)
+
+
 def amplifier_probes(settings):
     """Probes of every HBT in the amplifier that the bench decks instantiate as xdut."""
     netlist = Path(settings["netlist"]).read_text()
-    cells = [(ROOT / "cells" / name).read_text() for name in ("sikpa.sp", "sikpa_core.sp")]
-    return hbt_probes([netlist, *cells], nodes=TOP_NODES)
+    return hbt_probes([netlist, schematic(ROOT / "cells" / "sikpa.sp"), (ROOT / "cells" / "driver.sp").read_text()],
+                      nodes=TOP_NODES)
 
 
 def vce_conducting(data, probes, start=None, stop=None):

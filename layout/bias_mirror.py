@@ -1,7 +1,7 @@
-# bias_mirror: IREF mirror, copy array, low-density npn13G2 references, ballast and start kick
+# bias_mirror: IREF mirror, copy array, low-density npn13G2 references and start kick
 from draw import Cap, Npn, Res, Row, Tap, draw_rows, label, nmos, pmos
 
-PORTS = ["iref", "pgate", "bias1", "bias2", "con", "coff", "boff", "vcc", "vss"]
+PORTS = ["iref", "pgate", "ref1", "ref2", "con", "coff", "vcc", "vss"]
 
 # Copy array, one letter a unit: A drives ref1 (driver, 8 units), B drives ref2 (output stage,
 # 12 units), C is the copy line's own diode (2 units). Both rows read the same both ways, so all
@@ -36,6 +36,13 @@ def build(layout):
     base1 = ["ref1", "base1_a", "base1_b", "base1_c", "base1_d", "base1_e", "base1"]
     base2 = ["ref2", "base2_a", "base2_b", "base2_c", "base2"]
     rows = [
+        # references along the bottom at the row ends, ref2 next to the output stage; the ballasts
+        # and base pull-downs are drawn at the stages (layout/feeds.py)
+        Row([ground, Npn("ref1", "base1", "emit1"), Npn("ref1", "base1", "emit1"), Res("rsil", "emit1", "vss", 5, 37.31),
+             Cap("ref1", "base1", 5, 5), ground,
+             Cap("ref2", "base2", 5, 5), Res("rsil", "emit2", "vss", 5, 10.5),
+             Npn("ref2", "base2", "emit2"), Npn("ref2", "base2", "emit2"), Npn("ref2", "base2", "emit2"), ground], thick=False),
+
         # base resistors of the references, lying
         long_row((base1[0], base1[1], 68.24), (base1[1], base1[2], 68.24)),
         long_row((base1[2], base1[3], 68.24), (base1[3], base1[4], 68.24)),
@@ -43,16 +50,9 @@ def build(layout):
         long_row((base2[0], base2[1], 64.45), (base2[1], base2[2], 64.45)),
         long_row((base2[2], base2[3], 64.45), (base2[3], base2[4], 64.45)),
 
-        # references at the row ends: ref1 towards the driver, ref2 towards the output stage
-        Row([ground, Npn("ref1", "base1", "emit1"), Npn("ref1", "base1", "emit1"), Res("rsil", "emit1", "vss", 5, 37.31),
-             Cap("ref1", "base1", 5, 5), Res("rppd", "ref1", "bias1", 0.5, 19.1), ground,
-             Res("rppd", "ref2", "bias2", 0.5, 9.85), Cap("ref2", "base2", 5, 5), Res("rsil", "emit2", "vss", 5, 10.5),
-             Npn("ref2", "base2", "emit2"), Npn("ref2", "base2", "emit2"), Npn("ref2", "base2", "emit2"), ground], thick=False),
-
         # switches, pull-downs and the start kick
         Row([ground, nmos("pgate", "con", "pg_sink", 4), nmos("copy_gate", "con", "cp_sink", 16, ng=2),
-             nmos("ref1", "coff", "vss", 2), nmos("ref2", "coff", "vss", 2),
-             nmos("bias1", "boff", "vss", 2), nmos("bias2", "boff", "vss", 2), ground,
+             nmos("ref1", "coff", "vss", 2), nmos("ref2", "coff", "vss", 2), ground,
              nmos("start_late", "coff", "vss", 1), nmos("start", "coff", "vss", 1), nmos("start", "start_late", "vss", 1),
              nmos("ref1", "start", "base1", 2), nmos("ref2", "start", "base2", 2), ground]),
 

@@ -1,7 +1,7 @@
 # cascode_bias: diode stack, VGS replica, followers with their shunts, wake boost and pull-downs
-from draw import Cap, Npn, Res, Row, Tap, draw_rows, label, nmos, pmos, spare
+from draw import Cap, Npn, Res, Row, Tap, draw_rows, label, nmos, pmos
 
-PORTS = ["pgate", "vcb1", "vcb2", "mid1", "mid2", "con", "coff", "bon", "boff", "vcc", "vss"]
+PORTS = ["pgate", "vcb1", "vcb2", "vbe", "boost", "con", "coff", "boff", "vcc", "vss"]
 
 
 def build(layout):
@@ -10,15 +10,13 @@ def build(layout):
     unit = dict(w=20, l=0.5, ng=2)  # pgate copy unit, as in bias_mirror
     sink = dict(w=5, l=1)  # nbias unit
     rows = [
-        # long resistors, lying
-        Row([Res("rppd", "vbe", "mid1", 1, 57, lying=True), Res("rppd", "vbe", "mid2", 1, 57, lying=True)], thick=False),
+        # long resistor, lying
         Row([Res("rsil", "stack_mid", "vbe", 1, 110, lying=True)], thick=False),
 
-        # stack, boost and bypass feeds
+        # stack and boost feeds
         Row([ground, Npn("vbe", "vbe", "vss"), ground,
              Res("rhigh", "stack_top", "target", 2, 3.7), Res("rppd", "target", "stack_mid", 1, 5.75),
              Res("rppd", "vcc", "boost_top1", 2, 7), Res("rppd", "vcc", "boost_top2", 2, 7),
-             Res("rppd", "vcb1", "bypass1", 2, 3), Res("rppd", "vcb2", "bypass2", 2, 3),
              Res("rhigh", "pulldown_gate", "coff", 0.5, 30), ground], thick=False),
 
         # NMOS: nbias units with dummies at the row ends, then the switches
@@ -37,7 +35,7 @@ def build(layout):
              nmos("boost_top2", "boost", "vcb2", 16, ng=2), ground,
              nmos("boost_n", "con", "boost_mid", 4), nmos("boost_mid", "boff", "vss", 4),
              nmos("boost", "boost_n", "vss", 2), nmos("pulldown_gate", "con", "vss", 2), ground,
-             nmos("vcc", "boost", "mid1", 1), nmos("vcc", "boost", "mid2", 1), ground]),
+             ground]),
 
         # PMOS: pgate copies in one row with dummies at its ends, then the replica with its followers
         Row([supply, pmos("vcc", "vcc", "vcc", **unit),
@@ -54,13 +52,10 @@ def build(layout):
              pmos("boost_n", "con", "vcc", 2), pmos("boost_n", "boff", "vcc", 2), pmos("boost", "boost_n", "vcc", 8, ng=2),
              supply], well="vcc"),
 
-        # hold, pull-down and bypass capacitors
-        Row([Cap("vbe", "vss", 26, 26), Cap("pulldown_gate", "vss", 11.5, 11.5),
-             Cap("bypass1", "vss", 35, 35), Cap("bypass2", "vss", 35, 35)], gap=3.0, thick=False),
+        # hold and pull-down capacitors
+        Row([Cap("vbe", "vss", 26, 26), Cap("pulldown_gate", "vss", 11.5, 11.5)], gap=3.0, thick=False),
     ]
-    spots = draw_rows(cell, rows, widths={"vss": 0.6, "vcc": 0.6, "vcb1": 0.6, "vcb2": 0.6})
-
-    spare(cell, spots, "bon", -2.0, -3.0)
+    spots = draw_rows(cell, rows, widths={"vss": 0.6, "vcc": 0.6})
 
     for port in PORTS:
         metal, x, y = spots[port][0]

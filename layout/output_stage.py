@@ -88,15 +88,12 @@ def build(layout):
     rect(cell, "M2", 0.5, lower_y + BOTTOM - 1.9, width, lower_y + BOTTOM - 0.6)
 
     # e strap, wide and out on both sides of the row
-    for metal in ("M3", "M4"):
-        rect(cell, metal, -4.0, lower_y - 3.3, width + 4.0, lower_y + 0.9)
-    cuts(cell, "M3", -4.0, lower_y - 3.3, -0.5, lower_y + 0.9)
-    cuts(cell, "M3", width + 0.5, lower_y - 3.3, width + 4.0, lower_y + 0.9)
+    # Metal3 to Metal5 joined along the whole row: 12 mA leaves at each end, 0.95 mA/um a metal.
+    stack(cell, "M3", "M5", -4.0, lower_y - 3.3, width + 4.0, lower_y + 0.9)
 
     # c band
-    for metal in ("M3", "M4"):
-        rect(cell, metal, 0.5, band[0], width + 4.0, band[1])
-    cuts(cell, "M3", width + 0.5, band[0], width + 4.0, band[1])
+    # Metal3 to TopMetal1 joined along the band, since 24 mA leaves at its end: 4 mA/um on Metal3 alone.
+    stack(cell, "M3", "TM1", 0.5, band[0], width + 4.0, band[1])
 
     # vcb strap and vss rail over the plates
     rect(cell, "M2", 0.5, feed[0], width, feed[1])

@@ -1,20 +1,19 @@
-# pd_switches: level shifters, bias enables and the line sense
+# pd_switches: level shifters, bias enables and the interlock; the line sense is drawn at the stages
 from draw import Mos, Row, Tap, draw_rows, label, nmos, pmos
 
-PORTS = ["cb_en", "bias_en", "sense1", "sense2", "con", "coff", "bon", "boff", "vddl", "vcc", "vss"]
+PORTS = ["cb_en", "bias_en", "lines_low", "con", "coff", "bon", "boff", "vddl", "vcc", "vss"]
 
 
 def build(layout):
     cell = layout.create_cell("pd_switches")
     ground, supply = Tap("ptap1", "vss"), Tap("ntap1", "vcc")
     rows = [
-        # hv NMOS: shifter pull-downs, enables, sense, con gate
+        # hv NMOS: shifter pull-downs, enables, con gate
         Row([ground,
              nmos("cb_hv_n", "cb_en", "vss", 12, ng=2), nmos("cb_hv", "cb_inv", "vss", 6),
              nmos("bias_hv_n", "bias_en", "vss", 6), nmos("bias_hv", "bias_inv", "vss", 6),
              ground,
              nmos("bon", "bias_hv_n", "vss", 2), nmos("boff", "bias_hv", "vss", 2),
-             nmos("lines_low", "sense1", "vss", 10, ng=2), nmos("lines_low", "sense2", "vss", 10, ng=2),
              ground,
              nmos("con", "cb_hv_n", "con_mid", 4), nmos("con_mid", "lines_low", "vss", 4),
              nmos("coff", "con", "vss", 2),

@@ -1,0 +1,39 @@
+# Stage feeds: each stage's base ballast, base pull-down and base sense, its cascode-base bypass and
+# its middle-node precharge, drawn at the stage that they serve. The schematic keeps them in
+# bias_mirror, cascode_bias and pd_switches; here they sit beside the stage so that its base, its
+# cascode base and its middle node stay short, and the long straps of the core carry the
+# reference, vbe, boost, boff and lines_low instead.
+from draw import Cap, Res, Row, Tap, draw_rows, label, nmos
+
+# ballast lengths of bias_mirror.sp: 10 k for the driver, 5.2 k for the output stage
+FEEDS = {
+    "driver_feed": dict(base="bias1", reference="ref1", ballast=19.1, cascode="vcb1", bypass="bypass1", middle="mid1"),
+    "stage_feed": dict(base="b", reference="ref2", ballast=9.85, cascode="vcb2", bypass="bypass2", middle="mid2"),
+}
+
+
+def build(layout, name):
+    feed = FEEDS[name]
+    base, middle, cascode = feed["base"], feed["middle"], feed["cascode"]
+    cell = layout.create_cell(name)
+    ground = Tap("ptap1", "vss")
+    rows = [
+        # base pull-down, base sense and precharge follower, nearest the stage
+        Row([ground, nmos(base, "boff", "vss", 2), nmos("lines_low", base, "vss", 10, ng=2),
+             nmos("vcc", "boost", middle, 1), ground]),
+
+        # ballast and bypass feed
+        Row([ground, Res("rppd", feed["reference"], base, 0.5, feed["ballast"]),
+             Res("rppd", cascode, feed["bypass"], 2, 3), ground], thick=False),
+
+        # precharge resistor, lying
+        Row([Res("rppd", "vbe", middle, 1, 57, lying=True)], thick=False),
+
+        # bypass plate of the cascode base
+        Row([Cap(feed["bypass"], "vss", 35, 35)], thick=False),
+    ]
+    spots = draw_rows(cell, rows, widths={"vss": 0.6, "vcc": 0.6, cascode: 0.6})
+    for port in (base, feed["reference"], "boff", "lines_low", cascode, "vbe", "boost", middle, "vcc", "vss"):
+        metal, x, y = spots[port][0]
+        label(cell, metal, port, x, y, size=0.3)
+    return cell
