@@ -21,7 +21,7 @@ from benches.rfmeasure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "cells" / "sikpa.sp"
-CONFIG = ROOT / "signoff" / "sikpa.toml"
+CONFIG = ROOT / "signoff" / "driver.toml"
 SCRATCH = ROOT / "build" / "driver_sweep"
 BENCH = "driver_sweep"
 CORNER = "slow"
@@ -56,10 +56,6 @@ rload rfout 0 50
 """
 COLLECTOR = "v(xdut.c1)"
 SENSE = "i(v.xdut.vsense)"
-
-
-class SweepError(Exception):
-    pass
 
 
 def sensed_subcircuit(text):
@@ -202,36 +198,29 @@ def bench(arguments):
 
 # record
 
-def scratch_config():
-    """signoff/sikpa.toml with the sweep added as one more command bench, under its own name."""
-    text = CONFIG.read_text()
-    try:
-        cells = tomllib.loads(text)["library"]["cells"]
-    except (tomllib.TOMLDecodeError, KeyError) as error:
-        raise SweepError(f"cannot read the cell list of {CONFIG}: {error}") from None
-    text += "\n".join(["", "[[bench]]", f'name = "{BENCH}"', 'command = "python3 -B -m benches.driver_sweep bench"',
-                       f"cell = {[*cells, 'sg13g2_buf_1']!r}".replace("'", '"'), ""])
-    SCRATCH.mkdir(parents=True, exist_ok=True)
-    path = SCRATCH / f"{BENCH}.toml"
-    path.write_text(text)
-    return path
+def drawn_cells(config):
+    """Cells of the configuration that are simulated from a layout that exists."""
+    library = config.get("library", {})
+    layouts = {name: library.get("layout", "").replace("{cell}", name) for name in library.get("cells", [])}
+    layouts |= {cell["name"]: cell.get("layout", "") for cell in config.get("cell", [])}
+    return [name for name, layout in layouts.items() if layout and (ROOT / layout).is_file()]
 
 
 def record(arguments):
     out = Path(arguments.out)
     try:
-        config = scratch_config()
-    except (OSError, SweepError) as error:
-        print(f"error: {error}", file=sys.stderr)
+        drawn = drawn_cells(tomllib.loads(CONFIG.read_text()))
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        print(f"error: cannot read {CONFIG}: {error}", file=sys.stderr)
         return 1
     tree = records.commit()
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), BENCH, "--corner", CORNER, "--samples", "0"]
+    runs = SCRATCH / "run"
+    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), BENCH, "--corner", CORNER, "--samples", "0",
+               "--out", str(runs.relative_to(ROOT))]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    run_folder = ROOT / "build" / "signoff" / f"{BENCH}.sim.{BENCH}" / "spec" / BENCH / CORNER
+    run_folder = runs / "spec" / BENCH / CORNER
     values = dict(re.findall(r"(?m)^\s*(\w+) = (\S+)$", read(run_folder / "command.log")))
     table = read(run_folder / TABLE).strip().split("\n")[1:]
-    drawn = [cell["name"] for cell in tomllib.loads(config.read_text()).get("cell", [])
-             if cell.get("layout") and (ROOT / cell["layout"]).is_file()]
     view = (f"{', '.join(drawn)} come from their extracted layouts and the rest from schematics" if drawn
             else "every cell is a schematic")
 
@@ -241,7 +230,7 @@ def record(arguments):
              "real interstage into the biased output stage, output match and 50 ohm load. A zero-volt ammeter between the",
              "driver collector and the interstage gives the power the driver delivers into the interstage. The driver's gain",
              "is that power over the power available from the 50 ohm source, and its small-signal value comes from an .ac",
-             f"run of the same deck. Corner {CORNER}, configuration {config.relative_to(ROOT)}, where {view}.", ""]
+             f"run of the same deck. Corner {CORNER}, configuration {CONFIG.relative_to(ROOT)}, where {view}.", ""]
     rows = [row.split("\t") for row in table if row.strip()]
     if rows:
         lines += ["| Input (dBm) | RFOUT (dBm) | Into the interstage (dBm) | Driver gain (dB) | Driver drop (dB) |",

@@ -25,8 +25,4 @@ xq2 c vcb mid vss npn13G2 Nx=10
 xrg vcb gc vss rsil w=5u l=1u
 xcg gc vss vss cap_rfcmim w=10.8u l=10.8u wfeed=5u
 
-* wire estimates
-cwb b vss 4f
-cwm mid vss 6f
-cwc c vss 5f
 .ends driver

@@ -1,4 +1,4 @@
-# sikpa_core layout: every leaf block as its own cell, and the top cell that places them
+# sikpa_core layout: every leaf block as its own cell, the top cell that places them, and the driver on its own
 # Run from the project root: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 import os
 import sys
@@ -9,10 +9,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import bias_mirror  # noqa: E402
 import cascode_bias  # noqa: E402
+import driver  # noqa: E402
 import output_stage  # noqa: E402
 import pd_switches  # noqa: E402
 
-BLOCKS = {"output_stage": output_stage, "pd_switches": pd_switches, "bias_mirror": bias_mirror, "cascode_bias": cascode_bias}
+# The driver is written out but not placed in sikpa_core.
+BLOCKS = {"output_stage": output_stage, "pd_switches": pd_switches, "bias_mirror": bias_mirror, "cascode_bias": cascode_bias,
+          "driver": driver}
 OUTPUT = "build/layout"
 SPACE = 10.0  # between the blocks in the top cell
 

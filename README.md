@@ -103,7 +103,7 @@ misses, and every test case that fails is listed with its reason in `signoff/pen
 (-7.71 dB against -8 dB, `make crossings` at b0ffb08, core extracted), the driver's P1dB into its
 interstage (4.24 dBm against the plan's 6 dBm, `make driver-sweep` at b0ffb08, core extracted),
 the bias overhead against its aim, the level shifters' state with VCC up and VDDL absent, the
-core's wiring and the driver, which are not drawn yet, and one test case kept as a listed miss. The
+core's wiring, which is not drawn yet, and one test case kept as a listed miss. The
 design reviews with their cover are in `doc/design_review.rst`, the failures met on the way in
 `doc/design_notes.md`, and the records of the longer runs in `doc/records/`.
 
@@ -141,8 +141,31 @@ stage's towards the output stage, with their rsil emitter resistors beside them,
 base resistors lie in rows of their own. `signoff run signoff/sikpa_core.toml` holds all four clean
 in DRC and LVS and runs corewake, the core's enable edges with every HBT scanned.
 
+The driver is drawn by the same script as a cell of its own, `build/layout/driver.gds`, and is not
+placed in sikpa_core. Its ten lower devices of Nx = 1 stand in one row on a Metal3 and Metal4
+emitter strap that runs out on both sides, with the b bus below the row. The upper device of
+Nx = 10 sits over the middle of the row on a Metal2 middle-node sheet, and its collector leaves on a
+short Metal3 and Metal4 band to the right. The 3 ohm stopper lies between the upper base and the
+10.8 um bypass plate, which stands left of the upper device. `signoff run signoff/driver.toml`
+checks the driver in DRC and LVS, with the core's leaf blocks as its load, and measures its P1dB
+into the interstage at slow.
+
+The straps that carry a stage current are sized against the kit's maximum current densities (SG13G2
+Process Specification, Rev. 1.2, section 2.15), which give 1 mA/um for Metal1 and 2 mA/um for
+Metal2 to Metal5, for 11 years at 105 C. The driver's straps carry its 12 mA as follows. The
+emitter strap and the collector band have vias all along, so both of their layers carry the
+current.
+
+| Strap | Metal | Width (um) | Current (mA) | Per layer (mA/um) |
+|---|---|---|---|---|
+| emitter strap e | Metal3 and Metal4 | 4.2 | 12, all at one end | 1.43 |
+| collector band c | Metal3 and Metal4 | 4.0 | 12 | 1.50 |
+| middle-node rail beside the upper device | Metal2 | 3.7 | 4.8, from four lower devices | 1.30 |
+| lower collector stub, each | Metal1 | 1.85 | 1.2 | 0.65 |
+
 Sizes are those that `make layout` prints, and device counts those that LVS matches in
-`signoff run signoff/sikpa_core.toml --only lvs -v` on this commit.
+`signoff run signoff/sikpa_core.toml --only lvs -v` (the driver's in `signoff/driver.toml`) on
+this commit.
 
 | Block | Size (um) | Devices |
 |---|---|---|
@@ -150,6 +173,7 @@ Sizes are those that `make layout` prints, and device counts those that LVS matc
 | pd_switches | 60.23 x 59.53 | 26 |
 | bias_mirror | 159.87 x 217.52 | 65 |
 | cascode_bias | 138.45 x 200.11 | 56 |
+| driver | 80.40 x 32.89 | 13 |
 
 The sequencer goes through the kit's stock ORFS flow with `flow/run.sh` (slow and fast Liberty, a
 5% derate), and `make sequencer-png` draws the routed block into `doc/sequencer_routed.png`.
@@ -161,8 +185,8 @@ whenever that file changes) and puts it on the PATH of every later step, so `mak
 are all the set-up that a clone needs. It then builds the lines, the sequencer (the Icarus build for
 co-simulation and the gate netlist on the kit's cells) and the core's layout, runs the amplifier at
 typical and prints its table. `make test` runs the unit tests and `signoff run` on each
-configuration in `signoff/`: `sikpa.toml` for the whole amplifier, the model and the sequencer, and
-`sikpa_core.toml` for the drawn core alone. The benches' Python is the package `benches/`, and
+configuration in `signoff/`: `sikpa.toml` for the whole amplifier, the model and the sequencer,
+`sikpa_core.toml` for the drawn core alone, and `driver.toml` for the drawn driver alone. The benches' Python is the package `benches/`, and
 each script runs from the project's root as `python3 -m benches.NAME`, as the configurations name
 it.
 

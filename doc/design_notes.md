@@ -501,3 +501,11 @@ compression row. The output match and the interstage were left as tuned for the 
 stage, so the stage's load was never set for its class-AB current, and this attempt does not show
 what a class-AB stage with its own load can do. That needs the load set for the stage's peak
 current, and the row stays unmet at 5.06 % in the meantime (signoff/pending).
+
+## Layout: the extracted driver took one mismatch draw
+With the driver drawn and simulated extracted, the worst driver current over the 8 mismatch samples
+at tt rose from 4.17% to 8.84% (bias bench, sigma 0.51 mA). Its ten lower devices come out of the
+extraction as one npn13G2 of Nx = 10, since signoff merges parallel emitters into a size that the
+schematic already uses (the upper device's Nx = 10), so the stage takes one 10% area draw again.
+The row still holds, and the drawing keeps ten separate devices. Until signoff keeps them apart, the
+extracted runs show the spread of one device, and the schematic runs the spread of ten.
