@@ -126,7 +126,7 @@ build/efficiency/design_core_schematic.log:
 build/efficiency/%.log:
 	-benches/efficiency.sh $* schematic benches/attempts/$*.patch
 
-# drawn core: one GDS a leaf block and the top cell, from the kit's PCells
+# drawn core and driver: build/layout/sikpa_core.gds and driver.gds, from the kit's PCells
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 

@@ -1,4 +1,4 @@
-# sikpa_core layout: the leaf blocks, the core that places and wires them, and the driver
+# sikpa_core layout: the leaf blocks and the core that places and wires them; the driver, drawn on its own
 # Run from the project root: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 import os
 import sys
@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import bias_mirror  # noqa: E402
 import cascode_bias  # noqa: E402
+import driver  # noqa: E402
 import output_stage  # noqa: E402
 import pd_switches  # noqa: E402
 import feeds  # noqa: E402
@@ -198,9 +199,10 @@ def main():
         box = cell.dbbox()
         print(f"{name}: {box.width():.2f} x {box.height():.2f} um")
     top = floorplan(layout, leaves)
-    write(layout, top, os.path.join(OUTPUT, "sikpa_core.gds"))
-    box = top.dbbox()
-    print(f"sikpa_core: {box.width():.2f} x {box.height():.2f} um")
+    for cell in (top, driver.build(layout)):
+        write(layout, cell, os.path.join(OUTPUT, f"{cell.name}.gds"))
+        box = cell.dbbox()
+        print(f"{cell.name}: {box.width():.2f} x {box.height():.2f} um")
 
 
 main()
