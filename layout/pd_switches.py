@@ -1,5 +1,5 @@
 # pd_switches: level shifters, bias enables and the line sense
-from draw import Mos, Row, Tap, draw_rows, label, nmos, pmos
+from draw import Mos, Res, Row, Tap, draw_rows, label, nmos, pmos
 
 PORTS = ["cb_en", "bias_en", "sense1", "sense2", "con", "coff", "bon", "boff", "vddl", "vcc", "vss"]
 
@@ -8,6 +8,9 @@ def build(layout):
     cell = layout.create_cell("pd_switches")
     ground, supply = Tap("ptap1", "vss"), Tap("ntap1", "vcc")
     rows = [
+        # latch holds, standing
+        Row([ground, Res("rhigh", "vss", "cb_hv", 0.5, 100), Res("rhigh", "vss", "bias_hv", 0.5, 100), ground], thick=False),
+
         # hv NMOS: shifter pull-downs, enables, sense, con gate
         Row([ground,
              nmos("cb_hv_n", "cb_en", "vss", 12, ng=2), nmos("cb_hv", "cb_inv", "vss", 6),

@@ -102,8 +102,8 @@ misses, and every test case that fails is listed with its reason in `signoff/pen
 `.ci/run` prints. Today that is the three stretch rows, the own row s22 at the ff_wcs crossing
 (-7.71 dB against -8 dB, `make crossings` at b0ffb08, core extracted), the driver's P1dB into its
 interstage (4.24 dBm against the plan's 6 dBm, `make driver-sweep` at b0ffb08, core extracted),
-the bias overhead against its aim, the level shifters' state with VCC up and VDDL absent, the
-core's wiring and the driver, which are not drawn yet, and one test case kept as a listed miss. The
+the bias overhead against its aim, the core's wiring and the driver, which are not drawn yet, and
+one test case kept as a listed miss. The
 design reviews with their cover are in `doc/design_review.rst`, the failures met on the way in
 `doc/design_notes.md`, and the records of the longer runs in `doc/records/`.
 
@@ -147,7 +147,7 @@ Sizes are those that `make layout` prints, and device counts those that LVS matc
 | Block | Size (um) | Devices |
 |---|---|---|
 | output_stage | 109.10 x 43.50 | 15 |
-| pd_switches | 60.23 x 59.53 | 26 |
+| pd_switches | 60.23 x 166.35 | 28 |
 | bias_mirror | 159.87 x 217.52 | 65 |
 | cascode_bias | 138.45 x 200.11 | 56 |
 

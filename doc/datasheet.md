@@ -67,6 +67,9 @@ falling drops bias_en and READY first and cb_en two cycles later. RST_N clears e
 once, and an interlock in the VCC domain still releases the cascode bases only after the bias lines
 are down.
 
+VCC can come up before VDDL. A high-value pull-down on each level-shifter latch then holds the
+macro asleep, and once VDDL is up RST_N keeps it there.
+
 The wake transients of the model bench (`make model-params` at tree b0ffb08, core extracted, EN
 1 ns after a clock edge) give these times after EN:
 
@@ -205,9 +208,6 @@ These are not met, or not covered:
 - The driver's P1dB into its interstage at slow is 4.24 dBm (`doc/records/driver_sweep.md`), under
   the 6 dBm of its design budget. At 6 dBm out it compresses 0.18 dB, and the amplifier's gain drop
   at slow is 0.69 dB against the 1 dB limit.
-- With VCC up and VDDL absent, the level shifters have no defined state, and the macro then draws
-  far more than its power-down current. VDDL must be up, with RST_N low, before the macro is
-  expected to sleep.
 - The routed sequencer shows 15 markers of the kit's density rules (global Activ, GatPoly and metal
   density, and 800 um tiles), printed by the stretch row sequencer_density. The block is 120 um
   square and mostly empty, and fill is left to the chip. Routing and the rest of the DRC deck are
