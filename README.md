@@ -170,7 +170,7 @@ this commit.
 | Block | Size (um) | Devices |
 |---|---|---|
 | output_stage | 109.10 x 43.50 | 15 |
-| pd_switches | 60.23 x 59.53 | 26 |
+| pd_switches | 60.23 x 166.35 | 28 |
 | bias_mirror | 159.87 x 217.52 | 65 |
 | cascode_bias | 138.45 x 200.11 | 56 |
 | driver | 80.40 x 32.89 | 13 |
