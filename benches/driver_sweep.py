@@ -248,7 +248,12 @@ def record(arguments):
         value = f"{float(values[key]):.2f}" if key in values else "not found"
         lines.append(f"| {label} | {value} | {budget.get(key, '')} |")
     lines += ["", "The P1dB and the compression at 6 dBm are read linearly between the two runs either side of them.", ""]
-    failed = done.returncode != 0 or any(key not in values for _, key in summary) or not rows
+
+    # signoff sim exits non-zero on a missed row too, which is a result and not a failed run
+    missed = re.findall(r"(?m)^row (\w+), missed: (.*)$", done.stdout)
+    for name, verdict in missed:
+        lines += [f"The row {name} of {CONFIG.relative_to(ROOT)} is missed: {verdict}.", ""]
+    failed = (done.returncode != 0 and not missed) or any(key not in values for _, key in summary) or not rows
     if failed:
         errors = [line for line in read(run_folder / "command.log").split("\n") if line.startswith("error:")]
         lines += ["## Failures", "", f"`{' '.join(command)}` exited with {done.returncode}.", ""]

@@ -1,5 +1,6 @@
 """Readings of the driver sweep and the configuration that it runs from."""
 
+import subprocess
 import tempfile
 import tomllib
 import unittest
@@ -47,6 +48,41 @@ class Configuration(unittest.TestCase):
                       "cell": [{"name": "c", "layout": ""}]}
             with mock.patch.object(driver_sweep, "ROOT", root):
                 self.assertEqual(driver_sweep.drawn_cells(config), ["a"])
+
+
+class Record(unittest.TestCase):
+    FIGURES = {"s21_60g_db": 17.75, "driver_gain_db": 6.57, "driver_p1db_dbm": 4.05, "driver_p1db_pin_dbm": -1.52,
+               "driver_drop_6dbm_db": 0.19, "driver_out_6dbm_dbm": -4.66}
+    MISSED = "row driver_p1db, missed: 4.05 dBm (at least 6) at slow\n"
+
+    def record(self, returncode, stdout, figures=FIGURES):
+        (ROOT / "build").mkdir(exist_ok=True)
+        with tempfile.TemporaryDirectory(dir=ROOT / "build") as folder:
+            scratch = Path(folder)
+            run = scratch / "run" / "spec" / driver_sweep.BENCH / driver_sweep.CORNER
+            run.mkdir(parents=True)
+            (run / "command.log").write_text("".join(f"{key} = {value}\n" for key, value in figures.items()))
+            (run / driver_sweep.TABLE).write_text("pin_dbm\trfout_dbm\tinterstage_dbm\tdriver_gain_db\tdriver_drop_db\n"
+                                                  "-10\t6\t-3.5\t6.5\t0.07\n")
+            done = subprocess.CompletedProcess([], returncode, stdout, "")
+            out = scratch / "record.md"
+            with mock.patch.object(driver_sweep, "SCRATCH", scratch), \
+                    mock.patch.object(driver_sweep.subprocess, "run", return_value=done), \
+                    mock.patch.object(driver_sweep.records, "commit", return_value="0000000"), \
+                    mock.patch("sys.stdout"):
+                status = driver_sweep.main(["record", str(out)])
+            return status, out.read_text()
+
+    def test_missed_row_is_a_result(self):
+        status, text = self.record(1, self.MISSED)
+        self.assertEqual(status, 0)
+        self.assertIn("The row driver_p1db of signoff/driver.toml is missed", text)
+        self.assertNotIn("## Failures", text)
+
+    def test_failed_run_is_recorded_as_such(self):
+        status, text = self.record(1, "", {})
+        self.assertEqual(status, 1)
+        self.assertIn("## Failures", text)
 
 
 if __name__ == "__main__":
