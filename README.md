@@ -101,7 +101,7 @@ block, whose fill is left to the chip. Everything not built yet, every row, budg
 misses, and every test case that fails is listed with its reason in `signoff/pending`, which
 `.ci/run` prints. Today that is the three stretch rows, the own row s22 at the ff_wcs crossing
 (-7.71 dB against -8 dB, `make crossings` at b0ffb08, core extracted), the driver's P1dB into its
-interstage (4.24 dBm against the plan's 6 dBm, `make driver-sweep` at b0ffb08, core extracted),
+interstage (4.05 dBm against the plan's 6 dBm, `make driver-sweep` at 06bfadf, driver and core extracted),
 the bias overhead against its aim, the level shifters' state with VCC up and VDDL absent, the
 core's wiring, which is not drawn yet, and one test case kept as a listed miss. The
 design reviews with their cover are in `doc/design_review.rst`, the failures met on the way in
