@@ -2,7 +2,7 @@
 """Results tables of README.md and doc/datasheet.md, from the values of one signoff run.
 
     python3 doc/results.py --run "LABEL" signoff/sikpa.toml=RUN/sikpa/spec/values.csv \
-        signoff/sikpa_core.toml=RUN/sikpa_core/spec/values.csv
+        signoff/sikpa_core.toml=RUN/sikpa_core/spec/values.csv signoff/driver.toml=RUN/driver/spec/values.csv
 
 Both tables are written between the markers '<!-- results: ... -->' and '<!-- end results -->' of
 each file, so the two documents always quote the same run.
@@ -23,14 +23,15 @@ END = "<!-- end results -->"
 
 # The view that each bench simulates
 VIEWS = {
-    "twotone": "output stage extracted",
-    "model": "model, fitted to the core extracted",
+    "twotone": "core extracted",
+    "model": "model, fitted to the core and driver extracted",
     "seqtest": "RTL and model in Icarus",
     "flow": "routed sequencer",
     "corewake": "core extracted",
-    "pdown": "core extracted, sequencer on kit cells",
+    "pdown": "core and driver extracted, sequencer on kit cells",
+    "supply_order": "core and driver extracted, sequencer on kit cells",
 }
-TRANSISTORS = "core extracted"
+TRANSISTORS = "core and driver extracted"
 
 
 class ResultsError(Exception):
@@ -133,7 +134,7 @@ def tables(configs):
             for corner in CORNERS:
                 at = worst(row, [pair for pair in pairs if corner_of(pair[0]) == corner])
                 cells.append(number(at[1]) if at else "")
-            name = row["name"] if config.endswith("sikpa.toml") else f"{row['name']} (core)"
+            name = row["name"] if config.endswith("sikpa.toml") else f"{row['name']} ({Path(config).stem})"
             readme.append(f"| {name} | {limit(row)} | {number(found[1]) + unit if found else ''} | "
                           f"{found[0] if found else ''} | {view(row)} | {status(row, pairs)} |")
             sheet.append(f"| {name} | {limit(row)} | " + " | ".join(cells) + f" | {view(row)} | {status(row, pairs)} |")

@@ -26,13 +26,14 @@ uses slow-wave shielded coplanar lines (S-CPW), modelled as RLRC ladders with a 
 ```
 
 The drawn core (`sikpa_core`) holds the output stage, the bias mirror, the cascode-base bias and the
-power-down switches. The driver, the lines, the DC blocks and the supply decoupling stay in the
-schematic. Every block is a hand-written SPICE subcircuit in `cells/`, the lines are generated from
-`lines/lines.toml` by `lines/scpw.py`, the core's four leaf blocks are drawn by the KLayout script
-`layout/core.py` from the kit's PCells, and the sequencer is `rtl/sequencer.sv`. The macro's top
-level, with the synthesised sequencer on the kit's cells, is `cells/sikpa_top.sp`. A real-number
-model of the amplifier, `model/sikpa.sv`, is fitted at each corner by the model bench, and the
-sequencer's self-checking testbench (`rtl/bench/`) runs it against every corner's parameters.
+power-down switches, wired as one cell, and the driver is drawn as a cell of its own. The lines, the
+DC blocks and the supply decoupling stay in the schematic. Every block is a hand-written SPICE
+subcircuit in `cells/`, the lines are generated from `lines/lines.toml` by `lines/scpw.py`, the
+core and the driver are drawn by the KLayout script `layout/core.py` from the kit's PCells, and the
+sequencer is `rtl/sequencer.sv`. The macro's top level, with the synthesised sequencer on the kit's
+cells, is `cells/sikpa_top.sp`. A real-number model of the amplifier, `model/sikpa.sv`, is fitted at
+each corner by the model bench, and the sequencer's self-checking testbench (`rtl/bench/`) runs it
+against every corner's parameters.
 
 ## Results
 
@@ -124,55 +125,44 @@ design reviews with their cover are in `doc/design_review.rst`, the failures met
 
 ## Layout
 
-![The four leaf blocks of sikpa_core](doc/layout_core.png)
+![sikpa_core, drawn as one wired cell](doc/layout_core.png)
 
-From left to right: pd_switches, cascode_bias, bias_mirror and output_stage. Each leaf block is a GDS
-cell of its own, drawn by `layout/core.py` with one module a block (`make layout` writes them into
-`build/layout/`, and `make layout-png` redraws the picture above). The top cell only places the four
-blocks; the wiring between them stays in `cells/sikpa_core.sp` with its estimated loads, and the
-amplifier's benches simulate each leaf from its extracted netlist.
+`layout/core.py` draws the core and the driver from the kit's PCells, with one module a block
+(`make layout` writes `build/layout/sikpa_core.gds` and `build/layout/driver.gds`, and `make
+layout-png` redraws the picture above). From left to right the core holds the cascode-base bias
+over the driver's feeds, the bias mirror with its references along the bottom, and the output stage
+with its feeds and the power-down switches above it. Each block's ports leave on Metal2 to the left
+into a channel of Metal3 columns, and the columns meet Metal4 buses along the top, where VCC, VSS,
+VDDL, IREF and the two enables are labelled. The stages' own ports (b, c and e of the output stage,
+bias1, mid1 and vcb1 of the driver) are labelled at their blocks.
+
+Each stage's feeds are drawn beside the stage that they serve (`layout/feeds.py`): its base ballast,
+base pull-down and base sense, its cascode-base bypass plate with its feed, and its middle-node
+precharge. The schematic keeps these devices in bias_mirror, cascode_bias and pd_switches, and LVS
+compares the flattened core, so the long straps carry the references, vbe, boost, boff and lines_low
+rather than a stage's base or middle node. The driver's feeds stand at the core's corner that faces
+the driver.
 
 The output stage stands in two rows: six lower devices of Nx = 5, two under each of the three upper
-devices of Nx = 10, with each upper base's rsil stopper and 10 um cap_rfcmim right at its device,
-and the emitter strap runs out on both sides of the row. In bias_mirror the 8 driver copies, the 12
-output stage copies and the copy line's own two units share one centre across two rows of 11, with
-dummies at the row ends. Each stage's references sit at their own end of the npn row, the output
-stage's towards the output stage, with their rsil emitter resistors beside them, and their long
-base resistors lie in rows of their own. `signoff run signoff/sikpa_core.toml` holds all four clean
-in DRC and LVS and runs corewake, the core's enable edges with every HBT scanned.
+devices of Nx = 10, with each upper base's rsil stopper and 10 um cap_rfcmim right at its device.
+Its emitter strap runs out on both sides of the row, and its collector band runs from Metal3 up to
+TopMetal1. In bias_mirror the 8 driver copies, the 12 output stage copies and the copy line's own
+two units share one centre across two rows of 11, with dummies at the row ends. The driver's ten
+lower devices of Nx = 1 stand in one row on a Metal3 and Metal4 emitter strap that runs out on both
+sides, with the upper device of Nx = 10 over the middle of the row and its stopper and 10.8 um
+bypass plate beside it. The straps that carry a stage current are sized against the kit's maximum
+current densities, and `doc/design_notes.md` lists each with its metals, width and current per
+micrometre ("Layout: stage-current straps").
 
-The driver is drawn by the same script as a cell of its own, `build/layout/driver.gds`, and is not
-placed in sikpa_core. Its ten lower devices of Nx = 1 stand in one row on a Metal3 and Metal4
-emitter strap that runs out on both sides, with the b bus below the row. The upper device of
-Nx = 10 sits over the middle of the row on a Metal2 middle-node sheet, and its collector leaves on a
-short Metal3 and Metal4 band to the right. The 3 ohm stopper lies between the upper base and the
-10.8 um bypass plate, which stands left of the upper device. `signoff run signoff/driver.toml`
-checks the driver in DRC and LVS, with the core's leaf blocks as its load, and measures its P1dB
-into the interstage at slow.
+`signoff run signoff/sikpa_core.toml` holds the core clean in DRC and LVS and runs corewake, the
+core's enable edges with every HBT scanned, and `signoff run signoff/driver.toml` holds the driver
+clean and measures its P1dB into the interstage at slow. Every bench of `signoff/sikpa.toml`
+simulates both from their extracted netlists. Sizes are those that `make layout` prints, and device
+counts those that LVS matches (`signoff run CONFIG --only lvs -v`) on this commit.
 
-The straps that carry a stage current are sized against the kit's maximum current densities (SG13G2
-Process Specification, Rev. 1.2, section 2.15), which give 1 mA/um for Metal1 and 2 mA/um for
-Metal2 to Metal5, for 11 years at 105 C. The driver's straps carry its 12 mA as follows. The
-emitter strap and the collector band have vias all along, so both of their layers carry the
-current.
-
-| Strap | Metal | Width (um) | Current (mA) | Per layer (mA/um) |
-|---|---|---|---|---|
-| emitter strap e | Metal3 and Metal4 | 4.2 | 12, all at one end | 1.43 |
-| collector band c | Metal3 and Metal4 | 4.0 | 12 | 1.50 |
-| middle-node rail beside the upper device | Metal2 | 3.7 | 4.8, from four lower devices | 1.30 |
-| lower collector stub, each | Metal1 | 1.85 | 1.2 | 0.65 |
-
-Sizes are those that `make layout` prints, and device counts those that LVS matches in
-`signoff run signoff/sikpa_core.toml --only lvs -v` (the driver's in `signoff/driver.toml`) on
-this commit.
-
-| Block | Size (um) | Devices |
+| Cell | Size (um) | Devices |
 |---|---|---|
-| output_stage | 109.10 x 43.50 | 15 |
-| pd_switches | 60.23 x 166.35 | 28 |
-| bias_mirror | 159.87 x 217.52 | 65 |
-| cascode_bias | 138.45 x 200.11 | 56 |
+| sikpa_core | 467.25 x 296.25 | 164 |
 | driver | 80.40 x 32.89 | 13 |
 
 The sequencer goes through the kit's stock ORFS flow with `flow/run.sh` (slow and fast Liberty, a

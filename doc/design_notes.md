@@ -502,10 +502,77 @@ stage, so the stage's load was never set for its class-AB current, and this atte
 what a class-AB stage with its own load can do. That needs the load set for the stage's peak
 current, and the row stays unmet at 5.06 % in the meantime (signoff/pending).
 
-## Layout: the extracted driver took one mismatch draw
-With the driver drawn and simulated extracted, the worst driver current over the 8 mismatch samples
-at tt rose from 4.17% to 8.84% (bias bench, sigma 0.51 mA). Its ten lower devices come out of the
-extraction as one npn13G2 of Nx = 10, since signoff merges parallel emitters into a size that the
-schematic already uses (the upper device's Nx = 10), so the stage takes one 10% area draw again.
-The row still holds, and the drawing keeps ten separate devices. Until signoff keeps them apart, the
-extracted runs show the spread of one device, and the schematic runs the spread of ten.
+## Layout: the core drawn whole
+Until now the top cell of sikpa_core placed its four blocks 10 um apart and drew nothing between
+them, and cells/sikpa_core.sp held capacitance estimates for the nets between the blocks. The core
+is now one wired cell (`layout/core.py`). Each block's ports leave on Metal2 to the left into a
+channel of Metal3 columns, and the columns meet Metal4 buses along the top, where the supplies, the
+reference and the enables are labelled. The stages' own nets would have run the whole width of the
+mirror and the switches, because every block gathers its tracks on risers at its left edge. So each
+stage's base ballast, base pull-down and base sense, its cascode-base bypass and its middle-node
+precharge are drawn beside the stage in a feed block of their own (`layout/feeds.py`), while the
+schematic keeps them in bias_mirror, cascode_bias and pd_switches; LVS compares the flattened core,
+so the blocks need not match the drawing one for one. The long straps now carry the references,
+vbe, boost, boff and lines_low instead. The mirror's references moved to its bottom row, next to
+the output stage. The core is 467 x 296 um (`make layout`).
+
+| Net | Before: blocks extracted plus estimate (fF) | Drawn whole (fF) |
+|---|---|---|
+| b, output stage base | 102 | 50 |
+| bias1, driver base | 59 | 18 |
+| mid1 | 46 | 10 |
+| mid2 | 112 | 74 |
+| c, output collector | 45 | 61 |
+
+The figures are the sums of the wiring capacitors on each net in the extracted netlists
+(`signoff extract signoff/sikpa_core.toml sikpa_core`, and before it the blocks' extracted cells of
+the clean-clone run at 69761dc with the estimates of cells/sikpa_core.sp). c grew because its band now runs up to TopMetal1 (see the straps below).
+
+## Layout: output stage base beside the driver's base line
+The first wiring sorted the columns of a channel by name, so the output stage's base b ran 150 um
+beside bias1, the driver's base line, and coupled 8.2 fF to it. Each stage's base column now stands
+next to the blocks, with the ground column between it and the middle node. At the minimum Metal3 and
+Metal4 spacing con and coupled coff by 129 fF over the buses, and straps are now 1 um apart, which
+gives 67 fF, most of it inside the blocks.
+
+## Layout: stage-current straps
+The kit's maximum current densities (SG13G2 Process Specification, Rev. 1.2, section 2.15, for 11
+years at 105 C) are 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, 0.4 mA a
+via from Via1 to Via4 and 1.4 mA a TopVia1. The output stage's collector band had Metal3 and Metal4
+joined only at its end, so its 24 mA ran on Metal3 alone at 4 mA/um, and the emitter strap carried
+12 mA to each end on Metal3 alone at 2.9 mA/um. Both now have vias along their whole length.
+
+| Strap | Metals | Width (um) | Current | Per um of width |
+|---|---|---|---|---|
+| Output stage emitter strap e | Metal3 to Metal5 | 4.2 | 12 mA to each end | 2.9 mA/um, 0.95 a metal |
+| Output stage collector band c | Metal3 to TopMetal1 | 6.0 | 24 mA at its end | 4.0 mA/um, against 21 mA/um for the stack |
+| Output stage middle-node sheet, each column | Metal2 | 24.5 | 8 mA | 0.33 mA/um |
+| Driver emitter strap e | Metal3 and Metal4 | 4.2 | 12 mA, all at one end | 2.9 mA/um, 1.43 a metal |
+| Driver collector band c | Metal3 and Metal4 | 4.0 | 12 mA | 3.0 mA/um, 1.50 a metal |
+| Driver middle-node rail beside the upper device | Metal2 | 3.7 | 4.8 mA from four lower devices | 1.30 mA/um |
+| Driver lower collector stub, each | Metal1 | 1.85 | 1.2 mA | 0.65 mA/um |
+
+## Layout: LVS refused the driver with its estimates
+The first LVS of the drawn driver failed because cells/driver.sp still held its three wire
+estimates, which are ideal capacitors that no layout can draw. They left the schematic once the
+driver was simulated extracted.
+
+## Layout: the extracted driver takes one mismatch draw
+signoff merges the driver's ten drawn npn13G2 of Nx = 1 into one device of Nx = 10 in the extracted
+netlist, because their emitter count equals a size that the schematic already uses (the upper
+device's). The extracted runs therefore give the driver's lower stage one 10 % area draw, where the
+drawing has ten. Over the 8 mismatch samples at tt the worst driver current error is 8.81 % extracted
+and 2.78 % with the amplifier from its schematic (bias bench, `--samples 8`, with and without
+`--schematic`). The row holds on the pessimistic netlist, and the drawing keeps ten devices. This is
+listed as a tool item (driver_merge in signoff/pending).
+
+## Level shifters half-way with VDDL absent
+With VCC up and VDDL at 0 V nothing held the level shifters' latches. cb_hv_n carries several times
+the capacitance of cb_hv (the 12 um set device and the con gates), so cb_hv followed VCC first and
+cb_hv_n was left at a mid-rail level set by leakage, with the unpowered VDDL inverters letting cb_en
+and bias_en float to 0.1 to 0.2 V. The gates behind the latches drew 20 to 104 uA from VCC and boff
+fell to about 0.06 V, which released the stage-base pull-downs (supply_order bench before the fix).
+A 100 um rhigh from cb_hv and from bias_hv to ground (about 320 k) now holds each latch asleep from
+the start of the ramp. It conducts from 0 V, which a long NMOS with its gate on VCC does not, and it
+has no voltage across it asleep. VCC draws at most 4.5 nA with VDDL absent at every corner, and each
+resistor costs 4 to 10 uA awake.
