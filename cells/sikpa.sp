@@ -28,7 +28,7 @@ xtl_in n_in b vss tl_in
 xtl_stub1 c se vss tl_stub1
 xc_se se vss vss cap_rfcmim w=14.7u l=14.7u wfeed=5u
 xr_se se vcc vss rsil w=30u l=9.2u
-xc_is c n_is vss cap_rfcmim w=11.8u l=11.8u wfeed=5u
+xc_is c n_is vss cap_rfcmim w=11.21u l=11.21u wfeed=5u
 xtl_is n_is b vss tl_is
 .ends interstage
 
@@ -41,7 +41,7 @@ xtl_is n_is b vss tl_is
 xtl_stub2 c se vss tl_stub2
 xc_se se vss vss cap_rfcmim w=16.7u l=16.7u wfeed=5u
 xr_se se vcc vss rsil w=30u l=3.6u
-xc_out c n_out vss cap_rfcmim w=6.25u l=6.25u wfeed=5u
+xc_out c n_out vss cap_rfcmim w=6.33u l=6.33u wfeed=5u
 xtl_out n_out rfout vss tl_out
 xtl_out_stub rfout vss vss tl_out_stub
 .ends output_match

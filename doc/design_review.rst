@@ -234,8 +234,7 @@ specification's ranges and with 30 mismatch samples of two further seeds, and re
 S-parameters again with the textbook formulas. Every binding row was met at all of them. Their
 failing cases below are the margins and loose ends that they found, with their figures. The figures
 of the fixes are from the core extracted, in the full run whose table is in the README, unless a
-line names another run. E9, the core drawn as one wired cell and the driver drawn, is later work and
-stands on the pending list.
+line names another run.
 
 .. list-table::
    :header-rows: 1
@@ -343,6 +342,24 @@ stands on the pending list.
        0.05 dB. A whole `.ci/run` on a clean clone took 19 min 38 s
        at d353587 (the amplifier's rows 801 s, its six faults 193 s).
      - .ci/run on a clean clone, timed in the README.
+   * - E9
+     - The top cell of sikpa_core placed its four blocks 10 um apart and drew nothing between them,
+       so the output stage base b with its ballast, bias1, pgate, vcb1, vcb2, mid1, mid2 and the
+       four enables were capacitance estimates (30 fF on b), and the driver was not drawn.
+     - the drawn core is not the core that is signed off
+     - sikpa_core is one wired cell. Each block's ports leave on Metal2 into channels of Metal3
+       columns that meet Metal4 buses, and each stage's ballast, base pull-down and sense, cascode
+       base bypass and middle-node precharge are drawn at the stage, so the long straps carry the
+       references and the control lines rather than the stage nodes. The driver is a cell of its
+       own with its emitters strapped wide and its stopper and bypass at the upper device. Both are
+       the drawn leaves of every configuration that uses them, and every bench simulates them
+       extracted. The lighter wiring on the stage nodes (b 50 fF against 102 fF before, bias1 18 fF
+       against 59 fF) moved S11 to -5.7 dB and S22 to -6.9 dB at fast, and the matches were
+       retuned (see "The drawn wiring detuned the matches" in the design notes).
+     - DRC and LVS of sikpa_core in signoff/sikpa_core.toml and of the driver in
+       signoff/driver.toml; every row of signoff/sikpa.toml on their extracted netlists; the
+       driver's P1dB row in signoff/driver.toml; the ballast_swap fault, patched into the drawing
+       script.
 
 Review of the efficiency landing
 --------------------------------

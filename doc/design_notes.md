@@ -528,6 +528,26 @@ The figures are the sums of the wiring capacitors on each net in the extracted n
 (`signoff extract signoff/sikpa_core.toml sikpa_core`, and before it the blocks' extracted cells of
 the clean-clone run at 69761dc with the estimates of cells/sikpa_core.sp). c grew because its band now runs up to TopMetal1 (see the straps below).
 
+## The drawn wiring detuned the matches
+The matches had been tuned with the estimates, which put about twice the drawn capacitance on the
+stage bases and middle nodes (see "Layout: the core drawn whole"). With the core and the driver
+drawn and extracted, and the matches as they were, worst abs(S11) from 57 to 64 GHz read -5.7 dB
+and abs(S22) -6.9 dB at fast, and S21 rose by 2 to 3 dB (sparam bench at the four corners). The
+matches were tuned again on the extracted circuit: the input line from 400 to 452.6 um with its pad
+stub from 315.6 to 328.7 um, the interstage stub from 57 to 61.8 um with its DC block from 10.1 to
+11.2 um, and the output stub from 130.2 to 114.4 um with its DC block from 7 to 6.33 um, the pad
+stub from 224.4 to 220.9 um and the output line from 5 to 5.1 um. The output stub is shorter
+because the collector band now runs up to TopMetal1 and adds about 16 fF to the collector.
+
+The interstage sets the driver's load and, through the output stage's feedback, the output
+collector's conductance, so S22 and the driver's headroom pull against each other. A tuning with
+the best tilt (2.23 dB) left the driver a 16 ohm load at slow, where its own P1dB fell to 0 dBm and
+the amplifier's gain drop at 6 dBm rose to 0.83 dB. The tuning kept gives the driver about 18 ohm
+(24 ohm before the drawing), with worst abs(S11) -11.0 dB, abs(S22) -9.4 dB and mu 1.081, at the
+cost of the tilt, now 2.58 dB at fast. At slow the gain drop at 6 dBm is 0.80 dB and OP1dB
+6.73 dBm (compress bench), against 0.69 dB and 7.18 dBm before the drawing. Centring the response
+and winning back the compression margin belong to the next retune of the matches.
+
 ## Layout: output stage base beside the driver's base line
 The first wiring sorted the columns of a channel by name, so the output stage's base b ran 150 um
 beside bias1, the driver's base line, and coupled 8.2 fF to it. Each stage's base column now stands
