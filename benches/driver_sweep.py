@@ -276,7 +276,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Driver-only drive sweep at 60 GHz into the real interstage load.")
     modes = parser.add_subparsers(dest="mode", required=True)
     run = modes.add_parser("bench", help="the command bench, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set")
-    run.add_argument("--jobs", type=int, default=compress.MOST_JOBS, choices=range(1, compress.MOST_JOBS + 1))
+    run.add_argument("--jobs", type=int, default=compress.MOST_JOBS, choices=range(1, len(STEPS_DB) + 1))
     write = modes.add_parser("record", help="run the bench at slow through signoff sim and write the record")
     write.add_argument("out", help="record to write, for example doc/records/driver_sweep.md")
     arguments = parser.parse_args(argv)

@@ -38,10 +38,12 @@ against every corner's parameters.
 ## Results
 
 The datasheet, `doc/datasheet.md`, gives every row at every corner with its curves. The table below
-holds the worst value of each row over the corners, from the same run. "core extracted" means that
-the core's four leaf blocks are simulated from their extracted layouts (capacitance only) and the
-driver, the lines, the DC blocks and the decoupling from their schematics; signoff itself prints
-such rows as "met on the schematic" because the driver stays a schematic. The model rows come from
+holds the worst value of each row over the corners, from the same run. "core and driver extracted"
+means that the core and the driver are simulated from their extracted layouts (capacitance only)
+and the lines, the DC blocks, the decoupling and the kit's logic cells from their schematics;
+signoff itself prints such rows as "met on the schematic" because the logic cells are schematics.
+The rows marked (sikpa_core) and (driver) come from the configurations of the core alone and the
+driver alone. The model rows come from
 the real-number model fitted at each corner, and the sequencer rows from its RTL in Icarus and its
 routed layout. The corners are tt (2.0 V, 27 C), slow (ss, 1.9 V, 85 C), slow_cold (ss, 1.9 V,
 -20 C) and fast (ff, 2.1 V, -20 C), with the kit's worst or best passive and HBT corners beside them.
