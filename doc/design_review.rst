@@ -233,8 +233,9 @@ from a clean clone with `signoff sim` at the CI corners, at five further corners
 specification's ranges and with 30 mismatch samples of two further seeds, and read the
 S-parameters again with the textbook formulas. Every binding row was met at all of them. Their
 failing cases below are the margins and loose ends that they found, with their figures. The figures
-of the fixes are from the core extracted, in the full run whose table is in the README, unless a
-line names another run.
+of the fixes E1 to E8 are from the core extracted with the driver a schematic, in the clean-clone
+full run at d353587, unless a line names another run; E9 drew the core whole and the driver and
+retuned the matches, and the README's table gives today's figures.
 
 .. list-table::
    :header-rows: 1
@@ -385,18 +386,22 @@ reviewers' figures. Those still open stand on the pending list under the key nam
        samples at tt spread abs(S22) from -10.73 to -8.46 dB.
      - own binding row missed inside the ranges
      - Open: an output match whose S22 depends less on the collector's conductance and on the
-       passives' corner, once the core's wiring is extracted (crossing_s22).
+       passives' corner. With the core and the driver drawn and the matches retuned, abs(S22) is
+       -9.39 dB at worst at the CI corners and -7.74 dB at ff_wcs (-7.44 dB at 85 C, sparam bench
+       on the crossings configuration, tree a1c8541) (crossing_s22).
      - s22 at every CI corner; the crossings record (-7.71 dB at ff_wcs, tree b0ffb08).
    * - G2
      - S21 peaks at 55 to 57 GHz, below the channel, and the tilt from 57 to 64 GHz reads 2.01 dB
        at slow, so the stretch row s21_tilt prints unmet.
      - response centred below the channel
-     - Open: the matches centred again on the extracted wiring (s21_tilt_stretch).
+     - Open: the retune for the drawn wiring traded the tilt, now 2.58 dB at fast, for S11, S22
+       and the driver's load; the response is to be centred again (s21_tilt_stretch).
      - s21_tilt at every corner.
    * - G3
      - mu is least at 110 GHz (1.071 at fast), where before it was least at 1 GHz.
      - stability margin of 0.07
-     - Open: mu to be held at 1.05 or more after the core's wiring is extracted.
+     - Open: with the core and the driver drawn mu is least at 1 GHz again, 1.081 at every corner,
+       and 1.086 at 110 GHz at fast; it is to be held at 1.05 or more through the next retune.
      - mu at every corner.
    * - G4
      - The documents of the landing stopped half-way: template markers in E1 to E8, a results

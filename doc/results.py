@@ -23,7 +23,7 @@ END = "<!-- end results -->"
 
 # The view that each bench simulates
 VIEWS = {
-    "twotone": "core extracted",
+    "twotone": "core extracted, 50 ohm source at the interstage",
     "model": "model, fitted to the core and driver extracted",
     "seqtest": "RTL and model in Icarus",
     "flow": "routed sequencer",

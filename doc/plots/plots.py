@@ -49,8 +49,11 @@ def relative(path):
 
 
 def short_view(text):
-    """'core extracted' or 'schematic', from the view line of a run."""
-    return "core extracted" if text.startswith("extracted ") else "schematic"
+    """What the run took from layouts, from the view line of a run: 'core and driver extracted', or 'schematic'."""
+    if not text.startswith("extracted "):
+        return "schematic"
+    drawn = text.removeprefix("extracted ").split(",")[0].split()
+    return "core and driver extracted" if "driver" in drawn else "core extracted"
 
 
 def read_table(path, columns, increasing):

@@ -545,7 +545,8 @@ the best tilt (2.23 dB) left the driver a 16 ohm load at slow, where its own P1d
 the amplifier's gain drop at 6 dBm rose to 0.83 dB. The tuning kept gives the driver about 18 ohm
 (24 ohm before the drawing), with worst abs(S11) -11.0 dB, abs(S22) -9.4 dB and mu 1.081, at the
 cost of the tilt, now 2.58 dB at fast. At slow the gain drop at 6 dBm is 0.80 dB and OP1dB
-6.73 dBm (compress bench), against 0.69 dB and 7.18 dBm before the drawing. Centring the response
+6.73 dBm (compress bench in the run of the README's table), against 0.69 dB and 7.18 dBm before the
+drawing, and the driver's own P1dB is 0.73 dBm (row driver_p1db). Centring the response
 and winning back the compression margin belong to the next retune of the matches.
 
 ## Layout: output stage base beside the driver's base line
@@ -594,5 +595,5 @@ and bias_en float to 0.1 to 0.2 V. The gates behind the latches drew 20 to 104 u
 fell to about 0.06 V, which released the stage-base pull-downs (supply_order bench before the fix).
 A 100 um rhigh from cb_hv and from bias_hv to ground (about 320 k) now holds each latch asleep from
 the start of the ramp. It conducts from 0 V, which a long NMOS with its gate on VCC does not, and it
-has no voltage across it asleep. VCC draws at most 4.5 nA with VDDL absent at every corner, and each
-resistor costs 4 to 10 uA awake.
+has no voltage across it asleep. With VDDL absent VCC now draws at most 5.3 nA, at fast and 85 C
+(supply_order rows in the run of the README's table), and each resistor costs 4 to 10 uA awake.
