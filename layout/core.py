@@ -11,9 +11,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bias_mirror  # noqa: E402
 import cascode_bias  # noqa: E402
 import driver  # noqa: E402
+import feeds  # noqa: E402
 import output_stage  # noqa: E402
 import pd_switches  # noqa: E402
-import feeds  # noqa: E402
 from draw import LAYERS, cuts, label, rect  # noqa: E402
 
 BLOCKS = {"output_stage": output_stage.build, "pd_switches": pd_switches.build, "bias_mirror": bias_mirror.build,
@@ -22,9 +22,10 @@ OUTPUT = "build/layout"
 
 # Floorplan, left to right: the cascode-base bias over the driver's feeds, at the corner that
 # faces the driver; the bias mirror with its references along the bottom; the output stage with
-# its feeds and the power-down switches above it. Each group's ports leave on Metal2 to the left, into a channel of Metal3 columns, and the
-# columns meet Metal4 buses along the top. The stages' own ports are labelled at their blocks and
-# the supplies, the reference and the enables on the buses.
+# its feeds and the power-down switches above it. Each group's ports leave on Metal2 to the left,
+# into a channel of Metal3 columns, and the columns meet Metal4 buses along the top. The stages'
+# own ports are labelled at their blocks, and the supplies, the reference and the enables on the
+# buses.
 GROUPS = (("driver_feed", "cascode_bias"), ("bias_mirror",), ("output_stage", "stage_feed", "pd_switches"))
 STACK_GAP = 4.0  # between the blocks of a stack
 CHANNEL_MARGIN = 2.0  # between a channel's last column and the blocks on either side
@@ -140,7 +141,6 @@ def wire(top, groups):
         buses[net] = cursor + width / 2
         cursor += width + SPACE
 
-    left_end = {}
     for group, columns in groups:
         for net, x in columns.items():
             width = WIDTHS.get(net, SIGNAL)
@@ -157,7 +157,6 @@ def wire(top, groups):
                 bus, half = buses[net], WIDTHS.get(net, SIGNAL) / 2
                 cuts(top, "M3", x - width / 2, bus - half, x + width / 2, bus + half)
                 ys.append(bus)
-                left_end[net] = min(left_end.get(net, x), x - width / 2)
             rect(top, "M3", x - width / 2, min(ys) - 0.3, x + width / 2, max(ys) + 0.3)
 
     for net, y in buses.items():
@@ -167,7 +166,6 @@ def wire(top, groups):
         rect(top, "M4", start, y - half, max(xs) + half, y + half)
         if net in BUS_PORTS:
             label(top, "M4", net, start + 1.0, y, size=min(0.4, 2 * half))
-    return buses
 
 
 def floorplan(layout, leaves):

@@ -70,15 +70,15 @@ are down.
 VCC can come up before VDDL. A high-value pull-down on each level-shifter latch then holds the
 macro asleep, and once VDDL is up RST_N keeps it there.
 
-The wake transients of the model bench (`make model-params` at tree b0ffb08, core extracted, EN
-1 ns after a clock edge) give these times after EN:
+The wake transients of the model bench (`make model-params` at tree 94b8dcf, core and driver
+extracted, EN 1 ns after a clock edge, each edge read at half its swing) give these times after EN:
 
 | Step | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| cb_en rises | 19.2 ns | 19.3 ns | 19.3 ns | 19.2 ns |
-| bias_en rises | 39.2 ns | 39.3 ns | 39.3 ns | 39.2 ns |
-| both stage currents stay within 5% (transistors) | 65.1 ns | 62.0 ns | 67.9 ns | 75.2 ns |
-| gain within 1 dB of its final value (model) | 63.6 ns | 61.0 ns | 66.9 ns | 72.0 ns |
+| cb_en rises | 19.4 ns | 19.5 ns | 19.5 ns | 19.3 ns |
+| bias_en rises | 39.3 ns | 39.5 ns | 39.5 ns | 39.3 ns |
+| both stage currents stay within 5% (transistors) | 65.7 ns | 62.1 ns | 69.0 ns | 75.2 ns |
+| gain within 1 dB of its final value (model) | 64.2 ns | 61.7 ns | 68.3 ns | 72.5 ns |
 
 READY rises five clock cycles after bias_en, about 89 ns after EN, and the sequencer's testbench
 checks at every corner's model parameters that the model's gain is then within 1 dB of its final
@@ -228,24 +228,24 @@ These are not met, or not covered:
 - signoff merges the driver's ten lower devices into one in its extracted netlist, so the extracted
   mismatch runs give the driver one area draw where the drawing has ten, and bias_driver_mismatch
   reads high (8.81% against 2.78% from the schematic over the same 8 samples).
-- The model's compression curve past about 2.3 dB of compression, its turn-off, and the scaling of
+- The model's compression curve past about 2.5 dB of compression, its turn-off, and the scaling of
   gain and saturation with the stage currents while waking are not fitted to transistor runs.
 
 ## Curves
 
 ![S-parameters at every corner](plots/sparam.png)
 
-S-parameters from 1 to 110 GHz, from the sparam bench's ngspice .ac with 50 ohm ports, core
-extracted. From `make touchstone` on signoff/sikpa.toml at tree b0ffb08 (run folders listed in
-`plots/sources.txt`), the same circuits as in the run of the table above; `make plots` draws it.
+S-parameters from 1 to 110 GHz, from the sparam bench's ngspice .ac with 50 ohm ports, core and
+driver extracted. From `make touchstone` on signoff/sikpa.toml at tree 94b8dcf (run folders listed
+in `plots/sources.txt`), the same circuits as in the run of the table above; `make plots` draws it.
 
 ![Compression at every corner](plots/compression.png)
 
 Output power and gain against input power at 60 GHz. The lines are the real-number model and the
-points the transistor transients it was fitted to, core extracted. From `make model-params` on
-signoff/sikpa.toml at tree b0ffb08, the run that wrote the committed `model/params/`; `make plots`
-draws it. Past about 2.3 dB of compression the model's curve is extrapolated, because the
-transistor sweep stops at 2.1 to 2.3 dB.
+points the transistor transients it was fitted to, core and driver extracted. From `make
+model-params` on signoff/sikpa.toml at tree 94b8dcf, the run that wrote the committed
+`model/params/`; `make plots` draws it. Past about 2.5 dB of compression the model's curve is
+extrapolated, because the transistor sweep stops at 2.5 to 3.2 dB.
 
 ![Wake from EN](plots/wake.png)
 
@@ -278,23 +278,23 @@ follows a 1 ns table taken from the transistor wake run, each stage's voltage ga
 current, and Vsat with the output stage's current. These two scalings and the 2 ns turn-off are
 assumed, not fitted. Asleep, the output is the leak of the asleep amplifier's .ac.
 
-The fit of `make model-params` at tree b0ffb08, at each corner, against the transistor runs it
-came from (core extracted):
+The fit of `make model-params` at tree 94b8dcf, at each corner, against the transistor runs it
+came from (core and driver extracted):
 
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| S21 at 60 GHz, transistors' .ac | 22.06 dB | 17.97 dB | 20.66 dB | 25.64 dB |
-| small-signal gain, model | 22.00 dB | 17.90 dB | 20.60 dB | 25.58 dB |
-| Rapp Vsat into 50 ohm | 1.52 V | 1.23 V | 1.43 V | 1.84 V |
-| Rapp p | 1.39 | 1.34 | 1.48 | 1.32 |
-| OP1dB, model | 9.58 dBm | 7.54 dBm | 9.49 dBm | 10.91 dBm |
-| OP1dB, transistor sweep | 9.34 dBm | 7.31 dBm | 9.24 dBm | 10.64 dBm |
-| wake time, model (stage currents within 5%) | 64.9 ns | 61.7 ns | 67.6 ns | 75.0 ns |
-| gain asleep | -38.1 dB | -36.9 dB | -36.8 dB | -41.6 dB |
+| S21 at 60 GHz, transistors' .ac | 23.14 dB | 18.39 dB | 21.50 dB | 27.58 dB |
+| small-signal gain, model | 23.07 dB | 18.31 dB | 21.42 dB | 27.50 dB |
+| Rapp Vsat into 50 ohm | 1.44 V | 1.17 V | 1.36 V | 1.66 V |
+| Rapp p | 1.41 | 1.35 | 1.51 | 1.41 |
+| OP1dB, model | 9.18 dBm | 7.13 dBm | 9.13 dBm | 10.48 dBm |
+| OP1dB, transistor sweep | 8.96 dBm | 6.89 dBm | 8.89 dBm | 10.15 dBm |
+| wake time, model (stage currents within 5%) | 65.4 ns | 62.2 ns | 69.0 ns | 75.0 ns |
+| gain asleep | -49.8 dB | -50.3 dB | -50.8 dB | -48.9 dB |
 
 The transistor sweep holds each of six drive levels for 1 ns, which reads slightly less compression
-than the compress bench's 3 ns runs: at slow the compress bench gives OP1dB 7.18 dBm against
-the sweep's 7.31 dBm. The model's OP1dB sits 0.23 to 0.27 dB above the sweep's, partly because the
-model refers compression to its own small-signal gain. In CI the model bench fits the model again at each
+than the compress bench's 3 ns runs: at slow the compress bench gives OP1dB 6.73 dBm (run of the
+table above) against the sweep's 6.89 dBm. The model's OP1dB sits 0.22 to 0.33 dB above the
+sweep's, partly because the model refers compression to its own small-signal gain. In CI the model bench fits the model again at each
 corner and prints these figures, and the rows model_s21, model_op1db_slow, model_op1db, model_wake
 and model_wake_time judge them.

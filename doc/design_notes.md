@@ -500,7 +500,7 @@ slow it compresses 1.55 dB at 6 dBm out and its OP1dB falls to 3.96 dBm, which b
 compression row. The output match and the interstage were left as tuned for the 24 mA class-A
 stage, so the stage's load was never set for its class-AB current, and this attempt does not show
 what a class-AB stage with its own load can do. That needs the load set for the stage's peak
-current, and the row stays unmet at 5.06 % in the meantime (signoff/pending).
+current, and the row stays unmet in the meantime (signoff/pending).
 
 ## Layout: the core drawn whole
 Until now the top cell of sikpa_core placed its four blocks 10 um apart and drew nothing between
