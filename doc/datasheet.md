@@ -227,7 +227,8 @@ These are not met, or not covered:
   clean (row sequencer_route).
 - signoff merges the driver's ten lower devices into one in its extracted netlist, so the extracted
   mismatch runs give the driver one area draw where the drawing has ten, and bias_driver_mismatch
-  reads high (8.81% against 2.78% from the schematic over the same 8 samples).
+  reads high (8.81% in the run of the table against 2.78% from the schematic over the same 8
+  samples, `signoff sim signoff/sikpa.toml bias --corner tt --samples 8 --schematic` at 0a36fc9).
 - The model's compression curve past about 2.5 dB of compression, its turn-off, and the scaling of
   gain and saturation with the stage currents while waking are not fitted to transistor runs.
 

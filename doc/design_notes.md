@@ -532,7 +532,8 @@ the clean-clone run at 69761dc with the estimates of cells/sikpa_core.sp). c gre
 The matches had been tuned with the estimates, which put about twice the drawn capacitance on the
 stage bases and middle nodes (see "Layout: the core drawn whole"). With the core and the driver
 drawn and extracted, and the matches as they were, worst abs(S11) from 57 to 64 GHz read -5.7 dB
-and abs(S22) -6.9 dB at fast, and S21 rose by 2 to 3 dB (sparam bench at the four corners). The
+and abs(S22) -6.9 dB at fast, and S21 rose by 2 to 3 dB (sparam bench at the four corners, tree
+aeb4766, core and driver extracted). The
 matches were tuned again on the extracted circuit: the input line from 400 to 452.6 um with its pad
 stub from 315.6 to 328.7 um, the interstage stub from 57 to 61.8 um with its DC block from 10.1 to
 11.2 um, and the output stub from 130.2 to 114.4 um with its DC block from 7 to 6.33 um, the pad
@@ -542,7 +543,8 @@ because the collector band now runs up to TopMetal1 and adds about 16 fF to the 
 The interstage sets the driver's load and, through the output stage's feedback, the output
 collector's conductance, so S22 and the driver's headroom pull against each other. A tuning with
 the best tilt (2.23 dB) left the driver a 16 ohm load at slow, where its own P1dB fell to 0 dBm and
-the amplifier's gain drop at 6 dBm rose to 0.83 dB. The tuning kept gives the driver about 18 ohm
+the amplifier's gain drop at 6 dBm rose to 0.83 dB (driver_sweep and compress benches at slow,
+tree 53f8bee, core and driver extracted). The tuning kept gives the driver about 18 ohm
 (24 ohm before the drawing), with worst abs(S11) -11.0 dB, abs(S22) -9.4 dB and mu 1.081, at the
 cost of the tilt, now 2.58 dB at fast. At slow the gain drop at 6 dBm is 0.80 dB and OP1dB
 6.73 dBm (compress bench in the run of the README's table), against 0.69 dB and 7.18 dBm before the
@@ -551,10 +553,11 @@ and winning back the compression margin belong to the next retune of the matches
 
 ## Layout: output stage base beside the driver's base line
 The first wiring sorted the columns of a channel by name, so the output stage's base b ran 150 um
-beside bias1, the driver's base line, and coupled 8.2 fF to it. Each stage's base column now stands
-next to the blocks, with the ground column between it and the middle node. At the minimum Metal3 and
-Metal4 spacing con and coupled coff by 129 fF over the buses, and straps are now 1 um apart, which
-gives 67 fF, most of it inside the blocks.
+beside bias1, the driver's base line, and coupled 8.2 fF to it (`signoff extract
+signoff/sikpa_core.toml sikpa_core` on that first wiring). Each stage's base column now stands next
+to the blocks, with the ground column between it and the middle node. At the minimum Metal3 and
+Metal4 spacing con and coff coupled by 129 fF over the buses, and the straps are now 1 um apart,
+which gives 67 fF, most of it inside the blocks (the same extraction at 0a36fc9).
 
 ## Layout: stage-current straps
 The kit's maximum current densities (SG13G2 Process Specification, Rev. 1.2, section 2.15, for 11
@@ -583,8 +586,8 @@ signoff merges the driver's ten drawn npn13G2 of Nx = 1 into one device of Nx = 
 netlist, because their emitter count equals a size that the schematic already uses (the upper
 device's). The extracted runs therefore give the driver's lower stage one 10 % area draw, where the
 drawing has ten. Over the 8 mismatch samples at tt the worst driver current error is 8.81 % extracted
-and 2.78 % with the amplifier from its schematic (bias bench, `--samples 8`, with and without
-`--schematic`). The row holds on the pessimistic netlist, and the drawing keeps ten devices. This is
+and 2.78 % with the amplifier from its schematic (bias bench at tt, `--samples 8`, in the run of
+the README's table and with `--schematic` on a clean clone of 0a36fc9). The row holds on the pessimistic netlist, and the drawing keeps ten devices. This is
 listed as a tool item (driver_merge in signoff/pending).
 
 ## Level shifters half-way with VDDL absent
