@@ -10,7 +10,7 @@ HOST_PATH := $(subst $(CURDIR)/$(VENV)/bin:,,$(PATH))
 export PATH := $(CURDIR)/$(VENV)/bin:$(HOST_PATH)
 PYTHON := python3
 
-.PHONY: all build venv lines seq typical test unit signoff committed twotone-sweep driver-sweep crossings mismatch efficiency layout layout-png clean
+.PHONY: all build venv lines seq typical test unit signoff committed twotone-sweep driver-sweep crossings mismatch s22-mismatch efficiency layout layout-png clean
 
 all: build typical
 
@@ -73,7 +73,7 @@ driver-sweep: build committed
 
 # Crossings of the specification's ranges, outside CI: each corner of benches/crossings.toml runs
 # the benches below; its record is committed, misses and failed runs too. Run with -j2.
-CROSSINGS := slow_cold_2v1 fast_hot_1v9 ss_bcs ff_wcs
+CROSSINGS := slow_cold_2v1 fast_hot_1v9 ss_bcs ff_wcs ff_wcs_hot
 CROSSING_BENCHES := sparam bias standoff ring dcpower pdown wake sleep system compress
 
 crossings: build committed
@@ -103,6 +103,20 @@ mismatch: build committed
 build/mismatch/seed_%.log:
 	-signoff sim build/mismatch/mismatch.toml bias --corner tt --samples 100 --seed $* -j 4 \
 		--out build/mismatch/seed_$* > $@ 2>&1; echo "exit status $$?" >> $@
+
+# S22 over 30 mismatch samples at tt, core and driver extracted, outside CI; its record is
+# committed, misses too.
+S22_SEED := 23
+
+s22-mismatch: build committed
+	rm -rf build/s22_mismatch
+	mkdir -p build/s22_mismatch
+	cat signoff/sikpa.toml benches/s22_mismatch.toml > build/s22_mismatch/s22_mismatch.toml
+	-signoff sim build/s22_mismatch/s22_mismatch.toml sparam --corner tt --samples 30 --seed $(S22_SEED) -j 4 \
+		--out build/s22_mismatch/seed_$(S22_SEED) > build/s22_mismatch/seed_$(S22_SEED).log 2>&1; \
+		echo "exit status $$?" >> build/s22_mismatch/seed_$(S22_SEED).log
+	benches/s22_mismatch_record.sh $(S22_SEED) > build/s22_mismatch/record.md; status=$$?; \
+		cp build/s22_mismatch/record.md doc/records/s22_mismatch.md; exit $$status
 
 # Efficiency attempts: the design and each patch of benches/attempts/ on a copy of the committed
 # tree, outside CI; its record is committed, misses too. Run with -j2. The attempts change the
