@@ -294,7 +294,7 @@ retuned the matches, and the README's table gives today's figures.
        interstage (70 ohm stub of 57 um, 10.1 um block) raises the collector's conductance through
        the output stage's feedback while the collector keeps its load line. Worst abs(S22) is
        -9.08 dB (fast), with OP1dB 7.18 dBm and a gain drop of 0.69 dB at slow. At the ff_wcs
-       crossing it is -7.71 dB, a miss that is listed (crossing_s22, review case G1).
+       crossing it was -7.71 dB, a miss since fixed by the retune of review case G1.
      - own binding row s22 on the sparam bench at every corner; compress at slow; the crossings
        record.
    * - E5
@@ -302,8 +302,8 @@ retuned the matches, and the README's table gives today's figures.
      - D3's 2 dB target missed at the slow corners
      - The input match is a quarter-wave pad stub and a 20 ohm line a little over a quarter wave,
        which matches best near 64 GHz. The tilt is now 2.01 dB at slow and 1.98 dB at slow_cold
-       (1.69 dB tt, 1.88 dB fast), so the 2 dB target is missed by a little at slow and listed
-       (s21_tilt_stretch, review case G2).
+       (1.69 dB tt, 1.88 dB fast), so the 2 dB target was missed by a little at slow, since fixed
+       by the retune of review case G2.
      - own stretch row s21_tilt on the sparam bench at every corner.
    * - E6
      - With the core extracted, seed 23 sample 3 at tt found no awake operating point in bias and
@@ -385,23 +385,36 @@ reviewers' figures. Those still open stand on the pending list under the key nam
        -7.71 dB at the ff_wcs crossing, against -9.08 dB at worst at the CI corners; 30 mismatch
        samples at tt spread abs(S22) from -10.73 to -8.46 dB.
      - own binding row missed inside the ranges
-     - Open: an output match whose S22 depends less on the collector's conductance and on the
-       passives' corner. With the core and the driver drawn and the matches retuned, abs(S22) is
-       -9.39 dB at worst at the CI corners and -7.74 dB at ff_wcs (-7.44 dB at 85 C, sparam bench
-       on the crossings configuration, tree a1c8541) (crossing_s22).
-     - s22 at every CI corner; the crossings record (-7.71 dB at ff_wcs, tree b0ffb08).
+     - Fixed. The output collector looks like about 150 ohm against its 45 ohm load line, so S22
+       rests on the output match's loss and on the conductance that the interstage gives the
+       collector through the output stage's feedback. The matches were retuned on the extracted
+       circuit with the output match's best return loss moved from 63 GHz to the middle of the
+       band and more loss in it (1.7 dB at slow, from 1.2 dB). abs(S22) is now -8.61 dB at worst
+       at the CI corners and -8.01 dB at worst at the crossings, ff_wcs at 85 C among them. No
+       network was found whose S22 depends less on the collector's conductance without costing
+       more OP1dB: a fixed shunt resistor at the collector reached -7.3 dB at ff_wcs (design notes,
+       "The matches held S22 at the crossings only with loss"). The extra loss costs compression
+       margin (compression_margin). Over 30 mismatch samples at tt every sample holds -8.5 dB
+       (-8.71 dB at worst), but the spread is 0.65 dB sigma, so the worst corner plus two sigma
+       would pass -8 dB (s22_spread).
+     - s22 at every CI corner, with a goal of -8.5 dB; the crossings record, ff_wcs_hot among
+       its corners; the S22 mismatch record (30 samples at tt).
    * - G2
      - S21 peaks at 55 to 57 GHz, below the channel, and the tilt from 57 to 64 GHz reads 2.01 dB
        at slow, so the stretch row s21_tilt prints unmet.
      - response centred below the channel
-     - Open: the retune for the drawn wiring traded the tilt, now 2.58 dB at fast, for S11, S22
-       and the driver's load; the response is to be centred again (s21_tilt_stretch).
-     - s21_tilt at every corner.
+     - Fixed. The interstage had tuned the driver's collector out below the band, so the driver's
+       gain fell by 4.9 dB across it at fast. It now tunes it near 60 GHz, with a lossier stub
+       termination, and the input match is centred at 60.5 to 61.5 GHz. S21 peaks at 60.5 GHz at
+       tt, and the tilt is at most 1.49 dB at the CI corners (slow).
+     - s21_tilt at every corner, with a goal of 1.5 dB; at the crossings the row prints its 2 dB
+       bound.
    * - G3
      - mu is least at 110 GHz (1.071 at fast), where before it was least at 1 GHz.
      - stability margin of 0.07
-     - Open: with the core and the driver drawn mu is least at 1 GHz again, 1.081 at every corner,
-       and 1.086 at 110 GHz at fast; it is to be held at 1.05 or more through the next retune.
+     - Fixed. mu is least at 1 GHz, 1.067 at every corner, and 1.092 at 110 GHz at fast. At 110 GHz
+       it is set by the output: capacitance at the RFOUT pad lowers it most, then at the output
+       collector (design notes, "Stability at 110 GHz: the output side").
      - mu at every corner.
    * - G4
      - The documents of the landing stopped half-way: template markers in E1 to E8, a results

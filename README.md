@@ -195,8 +195,9 @@ the commit that it ran on, and its target refuses to start from a tree with unco
 
 | Target | What it does |
 |---|---|
-| `make crossings` (with -j2) | the benches at four crossings of the specification's ranges, into `doc/records/crossings.md` |
+| `make crossings` (with -j2) | the benches at five crossings of the specification's ranges, into `doc/records/crossings.md` |
 | `make mismatch` | the bias bench over 100 mismatch samples of two seeds, into `doc/records/bias_mismatch.md` |
+| `make s22-mismatch` | the sparam bench over 30 mismatch samples at tt, into `doc/records/s22_mismatch.md` |
 | `make efficiency` (with -j2) | the design and each efficiency attempt of `benches/attempts/`, into `doc/records/efficiency.md` |
 | `make driver-sweep` | the driver alone into its interstage at slow, into `doc/records/driver_sweep.md` |
 | `make twotone-sweep` | the two-tone sweep, into `doc/records/twotone_sweep.md` |

@@ -70,15 +70,15 @@ are down.
 VCC can come up before VDDL. A high-value pull-down on each level-shifter latch then holds the
 macro asleep, and once VDDL is up RST_N keeps it there.
 
-The wake transients of the model bench (`make model-params` at tree 94b8dcf, core and driver
+The wake transients of the model bench (`make model-params` at tree 3648dec, core and driver
 extracted, EN 1 ns after a clock edge, each edge read at half its swing) give these times after EN:
 
 | Step | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
 | cb_en rises | 19.4 ns | 19.5 ns | 19.5 ns | 19.3 ns |
 | bias_en rises | 39.3 ns | 39.5 ns | 39.5 ns | 39.3 ns |
-| both stage currents stay within 5% (transistors) | 65.7 ns | 62.1 ns | 69.0 ns | 75.2 ns |
-| gain within 1 dB of its final value (model) | 64.2 ns | 61.7 ns | 68.3 ns | 72.5 ns |
+| both stage currents stay within 5% (transistors) | 58.8 ns | 59.0 ns | 69.8 ns | 54.3 ns |
+| gain within 1 dB of its final value (model) | 51.1 ns | 54.8 ns | 56.2 ns | 53.8 ns |
 
 READY rises five clock cycles after bias_en, about 89 ns after EN, and the sequencer's testbench
 checks at every corner's model parameters that the model's gain is then within 1 dB of its final
@@ -212,15 +212,12 @@ These are not met, or not covered:
 - The stretch row for power-added efficiency (10% at 6 dBm out, typical) prints 5.07% in the run of
   the table. Both stages run in class A. Three attempts are recorded in the design notes and in
   `doc/records/efficiency.md`, and the class-AB attempt was not yet tuned for its own load.
-- The stretch row for the S21 tilt from 57 to 64 GHz (2 dB) prints 2.58 dB at fast. The gain peaks
-  below the channel, since the matches retuned for the drawn wiring favoured S11, S22 and the
-  driver's load.
-- The own row s22 holds abs(S22) at -8 dB or better at the four corners (-9.39 dB at worst), but
-  with ff devices and wcs passives at 2.1 V it reads -7.74 dB at -20 C and -7.44 dB at 85 C
-  (sparam bench on the crossings configuration of `make crossings`, tree a1c8541).
-- The driver's P1dB into its interstage at slow is 0.73 dBm (row driver_p1db), under the 6 dBm of
-  its design budget. At 6 dBm out it compresses 0.31 dB, and the amplifier's gain drop at slow is
-  0.80 dB against the 1 dB limit.
+- At slow the gain drop at 6 dBm out is 0.81 dB, against the 0.8 dB margin that the design keeps
+  under the 1 dB limit, and OP1dB is 6.64 dBm against the 7 dBm design target (compress bench in
+  the run of the table). The matches that hold abs(S22) at the crossings and centre the response
+  leave the output match more loss than before (design notes).
+- The driver's P1dB into its interstage at slow is 3.31 dBm (row driver_p1db), under the 6 dBm of
+  its design budget. At 6 dBm out it compresses 0.25 dB.
 - The routed sequencer shows 15 markers of the kit's density rules (global Activ, GatPoly and metal
   density, and 800 um tiles), printed by the stretch row sequencer_density. The block is 120 um
   square and mostly empty, and fill is left to the chip. Routing and the rest of the DRC deck are
@@ -229,7 +226,7 @@ These are not met, or not covered:
   mismatch runs give the driver one area draw where the drawing has ten, and bias_driver_mismatch
   reads high (8.81% in the run of the table against 2.78% from the schematic over the same 8
   samples, `signoff sim signoff/sikpa.toml bias --corner tt --samples 8 --schematic` at 0a36fc9).
-- The model's compression curve past about 2.5 dB of compression, its turn-off, and the scaling of
+- The model's compression curve past about 3 dB of compression, its turn-off, and the scaling of
   gain and saturation with the stage currents while waking are not fitted to transistor runs.
 
 ## Curves
@@ -237,16 +234,16 @@ These are not met, or not covered:
 ![S-parameters at every corner](plots/sparam.png)
 
 S-parameters from 1 to 110 GHz, from the sparam bench's ngspice .ac with 50 ohm ports, core and
-driver extracted. From `make touchstone` on signoff/sikpa.toml at tree 94b8dcf (run folders listed
+driver extracted. From `make touchstone` on signoff/sikpa.toml at tree 3648dec (run folders listed
 in `plots/sources.txt`), the same circuits as in the run of the table above; `make plots` draws it.
 
 ![Compression at every corner](plots/compression.png)
 
 Output power and gain against input power at 60 GHz. The lines are the real-number model and the
 points the transistor transients it was fitted to, core and driver extracted. From `make
-model-params` on signoff/sikpa.toml at tree 94b8dcf, the run that wrote the committed
-`model/params/`; `make plots` draws it. Past about 2.5 dB of compression the model's curve is
-extrapolated, because the transistor sweep stops at 2.5 to 3.2 dB.
+model-params` on signoff/sikpa.toml at tree 3648dec, the run that wrote the committed
+`model/params/`; `make plots` draws it. Past about 3 dB of compression the model's curve is
+extrapolated, because the transistor sweep stops at 3.0 to 3.7 dB.
 
 ![Wake from EN](plots/wake.png)
 
@@ -279,23 +276,23 @@ follows a 1 ns table taken from the transistor wake run, each stage's voltage ga
 current, and Vsat with the output stage's current. These two scalings and the 2 ns turn-off are
 assumed, not fitted. Asleep, the output is the leak of the asleep amplifier's .ac.
 
-The fit of `make model-params` at tree 94b8dcf, at each corner, against the transistor runs it
+The fit of `make model-params` at tree 3648dec, at each corner, against the transistor runs it
 came from (core and driver extracted):
 
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| S21 at 60 GHz, transistors' .ac | 23.14 dB | 18.39 dB | 21.50 dB | 27.58 dB |
-| small-signal gain, model | 23.07 dB | 18.31 dB | 21.42 dB | 27.50 dB |
-| Rapp Vsat into 50 ohm | 1.44 V | 1.17 V | 1.36 V | 1.66 V |
-| Rapp p | 1.41 | 1.35 | 1.51 | 1.41 |
-| OP1dB, model | 9.18 dBm | 7.13 dBm | 9.13 dBm | 10.48 dBm |
-| OP1dB, transistor sweep | 8.96 dBm | 6.89 dBm | 8.89 dBm | 10.15 dBm |
-| wake time, model (stage currents within 5%) | 65.4 ns | 62.2 ns | 69.0 ns | 75.0 ns |
-| gain asleep | -49.8 dB | -50.3 dB | -50.8 dB | -48.9 dB |
+| S21 at 60 GHz, transistors' .ac | 23.45 dB | 19.54 dB | 22.51 dB | 27.13 dB |
+| small-signal gain, model | 23.40 dB | 19.48 dB | 22.44 dB | 27.11 dB |
+| Rapp Vsat into 50 ohm | 1.26 V | 1.09 V | 1.24 V | 1.38 V |
+| Rapp p | 1.67 | 1.43 | 1.70 | 1.82 |
+| OP1dB, model | 9.05 dBm | 6.94 dBm | 9.00 dBm | 10.26 dBm |
+| OP1dB, transistor sweep | 8.94 dBm | 6.67 dBm | 8.90 dBm | 10.14 dBm |
+| wake time, model (stage currents within 5%) | 58.4 ns | 59.0 ns | 69.9 ns | 54.0 ns |
+| gain asleep | -57.3 dB | -54.8 dB | -54.3 dB | -59.6 dB |
 
 The transistor sweep holds each of six drive levels for 1 ns, which reads slightly less compression
-than the compress bench's 3 ns runs: at slow the compress bench gives OP1dB 6.73 dBm (run of the
-table above) against the sweep's 6.89 dBm. The model's OP1dB sits 0.22 to 0.33 dB above the
+than the compress bench's 3 ns runs: at slow the compress bench gives OP1dB 6.64 dBm (run of the
+table above) against the sweep's 6.67 dBm. The model's OP1dB sits 0.10 to 0.27 dB above the
 sweep's, partly because the model refers compression to its own small-signal gain. In CI the model bench fits the model again at each
 corner and prints these figures, and the rows model_s21, model_op1db_slow, model_op1db, model_wake
 and model_wake_time judge them.

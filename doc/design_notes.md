@@ -546,10 +546,10 @@ the best tilt (2.23 dB) left the driver a 16 ohm load at slow, where its own P1d
 the amplifier's gain drop at 6 dBm rose to 0.83 dB (driver_sweep and compress benches at slow,
 tree 53f8bee, core and driver extracted). The tuning kept gives the driver about 18 ohm
 (24 ohm before the drawing), with worst abs(S11) -11.0 dB, abs(S22) -9.4 dB and mu 1.081, at the
-cost of the tilt, now 2.58 dB at fast. At slow the gain drop at 6 dBm is 0.80 dB and OP1dB
-6.73 dBm (compress bench in the run of the README's table), against 0.69 dB and 7.18 dBm before the
-drawing, and the driver's own P1dB is 0.73 dBm (row driver_p1db). Centring the response
-and winning back the compression margin belong to the next retune of the matches.
+cost of the tilt, then 2.58 dB at fast. At slow the gain drop at 6 dBm was 0.80 dB and OP1dB
+6.73 dBm (compress bench in the clean-clone run at 8a953b6), against 0.69 dB and 7.18 dBm before the
+drawing, and the driver's own P1dB was 0.73 dBm (row driver_p1db, same run). The next retune,
+below, centred the response.
 
 ## Layout: output stage base beside the driver's base line
 The first wiring sorted the columns of a channel by name, so the output stage's base b ran 150 um
@@ -600,3 +600,81 @@ A 100 um rhigh from cb_hv and from bias_hv to ground (about 320 k) now holds eac
 the start of the ramp. It conducts from 0 V, which a long NMOS with its gate on VCC does not, and it
 has no voltage across it asleep. With VDDL absent VCC now draws at most 5.3 nA, at fast and 85 C
 (supply_order rows in the run of the README's table), and each resistor costs 4 to 10 uA awake.
+
+## The matches held S22 at the crossings only with loss
+With the core and the driver drawn and the matches as retuned for them, abs(S22) from 57 to 64 GHz
+read -7.74 dB at the ff_wcs crossing and -7.44 dB at ff_wcs and 85 C, the tilt was 2.58 dB at fast
+and S21 peaked at 53 to 57 GHz (sparam bench at a1c8541 and in the clean-clone run at 8a953b6). A
+linear model of the extracted circuit, the active five-port at b1, c1, b3, c4 and VCC from one .ac
+run a corner closed by the three matches from a passive-only run (a scratch tool that is not kept,
+within about 0.1 dB of the sparam bench in S22 and S21), showed why:
+- The output collector looks like about 150 ohm in parallel with 126 fF at 60 GHz, and its load
+  line is about 45 ohm. With a lossless match that mismatch alone gives abs(S22) near -5.5 dB, so
+  S22 rests on the output match's own loss (1.2 dB at slow) and on the output stage's feedback,
+  which makes the collector's conductance depend on the source that the interstage gives the
+  output stage's base. Both move with the devices' and the passives' corners.
+- The interstage tuned the driver's collector out below the band (18 - 16j ohm at slow), so the
+  driver's voltage gain fell by 4.9 dB from 57 to 64 GHz at fast, which is most of the tilt.
+
+Tuning the interstage to the band alone lifted the driver's load to 40 to 50 ohm and took abs(S22)
+to -4 dB at ff_wcs and 85 C, because the stage's collector then lost the conductance the interstage
+had given it. The retune therefore moved loss into the output match and centred each network:
+- input: the 70 ohm pad stub from 328.7 to 289.1 um, the DC block from 23.6 to 10.16 um, and the
+  line from 20 ohm and 452.6 um to 22.5 ohm and 430.5 um;
+- interstage: the stub from 70 ohm and 61.8 um to 74.3 ohm and 54.5 um, its plate from 14.7 to
+  12.84 um and its rsil feed from 9.2 to 25.3 um, the DC block from 11.21 to 9.7 um, and the short
+  line from 20 ohm and 5 um to 15.5 ohm and 3 um;
+- output: the stub from 26 ohm and 114.4 um to 26.4 ohm and 116.5 um, its plate from 16.7 to
+  15.85 um and its feed from 3.6 to 5.47 um, the DC block from 6.33 to 5.36 um, the short line from
+  42 to 73.2 ohm, and the pad stub from 220.9 to 182.8 um.
+
+The driver now sees about 35 - 8j ohm at slow and S21 peaks at 60.5 GHz at tt. The four corners'
+figures are in the README's table, and the crossings' in doc/records/crossings.md: abs(S22) -8.04 dB
+at ff_wcs and -8.01 dB at ff_wcs and 85 C, the tilt 2.00 dB at the latter (crossing_tilt), and the
+gain drop at 6 dBm 0.98 dB at ss_bcs against the 1 dB limit, the thinnest locked margin of the
+crossings. The output match loses 1.7 dB at slow in place of 1.2 dB, which costs compression margin
+(next note).
+
+The attempts on the way, each judged by the compress bench at slow (core and driver extracted) and
+recorded here:
+- The interstage stub ended in its rsil feed alone, without the plate, a resistive termination
+  that flattened the tilt to 1.05 dB at slow: S21 fell to 15.5 dB, the driver needed about 3 dB
+  more drive at its base, and the gain drop at 6.05 dBm out was 1.15 dB against the 1 dB limit.
+- A retune with the output match at 1.6 dB of loss and the driver at about 32 ohm: abs(S22) -8.02 dB at
+  ff_wcs and 85 C and the tilt 1.70 dB at slow (linear model), and a gain drop of 0.87 dB at 6 dBm.
+- A shunt rppd from the output collector to the stub's end, so that a fixed resistor and not the
+  stage's feedback sets the collector's conductance: with the collector's load line held, the best
+  abs(S22) was -7.3 dB at ff_wcs with the match and the resistor losing 1.3 dB together (linear
+  model only), because the lines' loss in resonating the collector leaves too little room for the
+  resistor.
+- The design above: gain drop 0.81 dB at 6 dBm and OP1dB 6.64 dBm at slow, against 0.80 dB and
+  6.73 dBm on the previous matches, with abs(S22) and the tilt inside their targets.
+
+## Compression: the base drive of each stage
+Scratch transients of the compress deck at slow, reading the 60 GHz component at each stage node,
+split the gain drop at 6 dBm out between the stages. On the previous matches the driver and the
+output stage each compressed 0.38 dB. In the second attempt above the driver's share fell to
+0.27 dB, with 10 % less swing at its base, while the output stage's rose to 0.51 dB with 8 % more
+swing at its base and 1.3 % less at its collector. Each stage compresses with the drive at its
+base, not with its collector swing, so the output stage's share follows the output match's loss
+and its load line. The driver's share follows
+its load, which the interstage sets together with the output collector's conductance and so S22.
+This is why OP1dB and abs(S22) pull against each other through both matches, and why the design
+holds the compression margin at 0.81 dB rather than 0.8 dB (compression_margin in signoff/pending).
+
+## Stability at 110 GHz: the output side
+mu is least at 1 GHz, 1.067 at every corner, where the stubs' feeds set it, and it is 1.092 at
+110 GHz at fast. In the linear model of the extracted circuit at fast, 5 fF more at the RFOUT pad
+lowers mu at 110 GHz by 0.015 and 5 fF more at the output collector by 0.006, against at most
+0.0016 at the driver's collector or the output stage's base and nothing measurable at the input.
+The node that sets mu at 110 GHz is therefore the output: the pad with its stub and the output
+collector with its band up to TopMetal1. Any capacitance added there in a later layout of the lines
+and pads is to be checked against mu first.
+
+## Records: two targets in one clone
+`make crossings` ran in a clean clone of 3648dec while `make driver-sweep` and `make model-params`
+ran in the same clone and, as they finished, rewrote their own committed files (the driver sweep
+record and model/params/). The crossings record, written last, then named its tree
+3648dec-dirty, though none of its benches reads those files. Its text was written again by
+benches/crossings_record.sh from the same logs after those files were restored, and the record
+targets now run in separate clones when they overlap.
