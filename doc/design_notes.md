@@ -678,3 +678,12 @@ record and model/params/). The crossings record, written last, then named its tr
 3648dec-dirty, though none of its benches reads those files. Its text was written again by
 benches/crossings_record.sh from the same logs after those files were restored, and the record
 targets now run in separate clones when they overlap.
+
+## CI: a planted fault's patch no longer applied
+The first clean-clone `.ci/run` after the retune (at 9073bcd) ended SIGNOFF FAIL on the faults
+check: the patch of the planted fault output_feed named the output match's old feed and plates, so
+it no longer applied, and a check that cannot run fails. The patch now names the retuned lines. At
+the feed's new size the rppd of the patch would have dropped most of VCC and the model bench then
+stopped with no compression to fit, so the patch keeps the old feed's 3.6 um length, about 30 ohm;
+the model fitted at slow then misses its OP1dB row (-7.54 dBm against 6 dBm, model bench at slow on
+a patched copy).
