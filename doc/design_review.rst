@@ -389,8 +389,9 @@ reviewers' figures. Those still open stand on the pending list under the key nam
        rests on the output match's loss and on the conductance that the interstage gives the
        collector through the output stage's feedback. The matches were retuned on the extracted
        circuit with the output match's best return loss moved from 63 GHz to the middle of the
-       band and more loss in it (1.7 dB at slow, from 1.2 dB). abs(S22) is now -8.61 dB at worst
-       at the CI corners and -8.01 dB at worst at the crossings, ff_wcs at 85 C among them. No
+       band and more loss in it (1.7 dB at slow, from 1.2 dB, linear model). abs(S22) is now
+       -8.61 dB at worst at the CI corners (clean-clone run at 6b50c73) and -8.01 dB at worst at
+       the crossings, ff_wcs at 85 C among them (crossings record, tree 3648dec). No
        network was found whose S22 depends less on the collector's conductance without costing
        more OP1dB: a fixed shunt resistor at the collector reached -7.3 dB at ff_wcs (design notes,
        "The matches held S22 at the crossings only with loss"). The extra loss costs compression
@@ -406,13 +407,15 @@ reviewers' figures. Those still open stand on the pending list under the key nam
      - Fixed. The interstage had tuned the driver's collector out below the band, so the driver's
        gain fell by 4.9 dB across it at fast. It now tunes it near 60 GHz, with a lossier stub
        termination, and the input match is centred at 60.5 to 61.5 GHz. S21 peaks at 60.5 GHz at
-       tt, and the tilt is at most 1.49 dB at the CI corners (slow).
+       tt, and the tilt is at most 1.49 dB at the CI corners (slow), in the clean-clone run at
+       6b50c73.
      - s21_tilt at every corner, with a goal of 1.5 dB; at the crossings the row prints its 2 dB
        bound.
    * - G3
      - mu is least at 110 GHz (1.071 at fast), where before it was least at 1 GHz.
      - stability margin of 0.07
-     - Fixed. mu is least at 1 GHz, 1.067 at every corner, and 1.092 at 110 GHz at fast. At 110 GHz
+     - Fixed. mu is least at 1 GHz, 1.067 at every corner (clean-clone run at 6b50c73), and 1.092 at
+       110 GHz at fast (linear model). At 110 GHz
        it is set by the output: capacitance at the RFOUT pad lowers it most, then at the output
        collector (design notes, "Stability at 110 GHz: the output side").
      - mu at every corner.

@@ -114,11 +114,12 @@ the tilt at the ff_wcs crossing at 85 C (2.003 dB against the stretch row's 2 dB
 abs(S22) over mismatch, the compression margin at slow (a gain drop of 0.81 dB at 6 dBm against
 the 0.8 dB that the design keeps, OP1dB 6.64 dBm against its 7 dBm target), the bias overhead
 against its aim, one item where signoff merges the driver's ten lower devices in its extraction,
-and one test case kept as a listed miss. The matches were retuned on the extracted circuit: S21
-peaks at 60.5 GHz at tt, the tilt is at most 1.49 dB and abs(S22) at most -8.61 dB at the four
-corners, and abs(S22) holds -8 dB at every crossing of `make crossings` (-8.01 dB at worst,
-`doc/records/crossings.md`), at the cost of some compression margin (the gain drop at slow went
-from 0.80 to 0.81 dB and OP1dB from 6.73 to 6.64 dBm). The design reviews
+and one test case kept as a listed miss. The matches were retuned on the extracted circuit: in the
+run of the table S21 peaks at 60.5 GHz at tt, and the tilt is at most 1.49 dB and abs(S22) at most
+-8.61 dB at the four corners, and abs(S22) holds -8 dB at every crossing of `make crossings` (-8.01 dB at worst,
+`doc/records/crossings.md`), at the cost of some compression margin (compress bench at slow, core
+and driver extracted: the gain drop went from 0.80 dB and OP1dB from 6.73 dBm in the clean-clone
+run at 8a953b6 to 0.81 dB and 6.64 dBm in the run of the table). The design reviews
 with their cover are in `doc/design_review.rst`, the failures met on the way in
 `doc/design_notes.md`, and the records of the longer runs in `doc/records/`.
 

@@ -635,8 +635,8 @@ gain drop at 6 dBm 0.98 dB at ss_bcs against the 1 dB limit, the thinnest locked
 crossings. The output match loses 1.7 dB at slow in place of 1.2 dB, which costs compression margin
 (next note).
 
-The attempts on the way, each judged by the compress bench at slow (core and driver extracted) and
-recorded here:
+The attempts on the way, each judged by the compress bench at slow (core and driver extracted) on a
+scratch copy of the tree that is not kept, and recorded here:
 - The interstage stub ended in its rsil feed alone, without the plate, a resistive termination
   that flattened the tilt to 1.05 dB at slow: S21 fell to 15.5 dB, the driver needed about 3 dB
   more drive at its base, and the gain drop at 6.05 dBm out was 1.15 dB against the 1 dB limit.
@@ -647,8 +647,8 @@ recorded here:
   abs(S22) was -7.3 dB at ff_wcs with the match and the resistor losing 1.3 dB together (linear
   model only), because the lines' loss in resonating the collector leaves too little room for the
   resistor.
-- The design above: gain drop 0.81 dB at 6 dBm and OP1dB 6.64 dBm at slow, against 0.80 dB and
-  6.73 dBm on the previous matches, with abs(S22) and the tilt inside their targets.
+- The design above: gain drop 0.81 dB at 6 dBm and OP1dB 6.64 dBm at slow (clean-clone run at
+  6b50c73), against 0.80 dB and 6.73 dBm on the previous matches (clean-clone run at 8a953b6), with abs(S22) and the tilt inside their targets.
 
 ## Compression: the base drive of each stage
 Scratch transients of the compress deck at slow, reading the 60 GHz component at each stage node,
@@ -663,8 +663,8 @@ This is why OP1dB and abs(S22) pull against each other through both matches, and
 holds the compression margin at 0.81 dB rather than 0.8 dB (compression_margin in signoff/pending).
 
 ## Stability at 110 GHz: the output side
-mu is least at 1 GHz, 1.067 at every corner, where the stubs' feeds set it, and it is 1.092 at
-110 GHz at fast. In the linear model of the extracted circuit at fast, 5 fF more at the RFOUT pad
+mu is least at 1 GHz, 1.067 at every corner (sparam bench in the clean-clone run at 6b50c73),
+where the stubs' feeds set it, and it is 1.092 at 110 GHz at fast (linear model). In the linear model of the extracted circuit at fast, 5 fF more at the RFOUT pad
 lowers mu at 110 GHz by 0.015 and 5 fF more at the output collector by 0.006, against at most
 0.0016 at the driver's collector or the output stage's base and nothing measurable at the input.
 The node that sets mu at 110 GHz is therefore the output: the pad with its stub and the output
