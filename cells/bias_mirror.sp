@@ -43,32 +43,30 @@ xmp_copy2_09 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p
 xmp_copy2_10 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xmp_copy2_11 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 
-* References. Each runs below its stage's current density, so that biasing takes 2 mA rather
-* than a tenth of the stage current, and a low-density device also spreads less in Vbe. The rsil
-* emitter resistor makes up the Vbe step between the two densities, and its +3100 ppm/K follows
-* that step over temperature. Each base resistor is the ballast times the stage ratio plus an extra
-* drop, which lifts the stage by about the base current it takes from its reference.
-xq_ref1a ref1 base1 emit1 vss npn13G2 Nx=1 ; 0.4 mA, a third of the driver density
+* References. Each runs below its stage's current density, so that biasing takes about 2 mA
+* rather than a tenth of the stage current, and a low-density device also spreads less in Vbe. The
+* rsil emitter resistor makes up the Vbe step between the two densities, and its +3100 ppm/K
+* follows that step over temperature. Each base resistor is the stage's feed times the stage ratio
+* plus an extra drop, which lifts the stage by about the base current it takes from its reference.
+xq_ref1a ref1 base1 emit1 vss npn13G2 Nx=1 ; 0.2 mA, a fifth of the driver density
 xq_ref1b ref1 base1 emit1 vss npn13G2 Nx=1
-xr_emit1 emit1 vss vss rsil w=5u l=37.31u b=0 ; 54 ohm, 41 mV
-xr_base1a ref1 base1_a vss rppd w=0.5u l=68.24u b=0 ; 211 k in six pieces, 21 times the ballast
-xr_base1b base1_a base1_b vss rppd w=0.5u l=68.24u b=0
-xr_base1c base1_b base1_c vss rppd w=0.5u l=68.24u b=0
-xr_base1d base1_c base1_d vss rppd w=0.5u l=68.24u b=0
-xr_base1e base1_d base1_e vss rppd w=0.5u l=68.24u b=0
-xr_base1f base1_e base1 vss rppd w=0.5u l=68.24u b=0
+xq_ref1c ref1 base1 emit1 vss npn13G2 Nx=1
+xq_ref1d ref1 base1 emit1 vss npn13G2 Nx=1
+xr_emit1 emit1 vss vss rsil w=5u l=78.000u b=0 ; 44 ohm
+xr_base1 ref1 base1 vss rppd w=0.5u l=165.000u b=0 ; 47 k, the driver's feed times its ratio
 xc_speed1 ref1 base1 cap_cmim w=5u l=5u ; carries the base with the collector as the start kick ends
-xr_ballast1 ref1 bias1 vss rppd w=0.5u l=19.1u b=0 ; 10 k, isolation and ballast for the driver base
-xq_ref2a ref2 base2 emit2 vss npn13G2 Nx=1 ; 0.4 mA, half the output stage density
+xr_ballast1 ref1 bias1 vss rppd w=0.5u l=7.7u b=0 ; 4 k, the driver's base feed
+* Six references, so that the stage current averages their Vbe draws as well as its own.
+xq_ref2a ref2 base2 emit2 vss npn13G2 Nx=1 ; 0.2 mA, under a third of the output stage density
 xq_ref2b ref2 base2 emit2 vss npn13G2 Nx=1
 xq_ref2c ref2 base2 emit2 vss npn13G2 Nx=1
-xr_emit2 emit2 vss vss rsil w=5u l=10.5u b=0 ; 16 ohm, 19 mV
-xr_base2a ref2 base2_a vss rppd w=0.5u l=64.45u b=0 ; 133 k in four pieces, 26 times the ballast
-xr_base2b base2_a base2_b vss rppd w=0.5u l=64.45u b=0
-xr_base2c base2_b base2_c vss rppd w=0.5u l=64.45u b=0
-xr_base2d base2_c base2 vss rppd w=0.5u l=64.45u b=0
+xq_ref2d ref2 base2 emit2 vss npn13G2 Nx=1
+xq_ref2e ref2 base2 emit2 vss npn13G2 Nx=1
+xq_ref2f ref2 base2 emit2 vss npn13G2 Nx=1
+xr_emit2 emit2 vss vss rsil w=5u l=56.000u b=0 ; 26 ohm
+xr_base2 ref2 base2 vss rppd w=0.5u l=11.000u b=0 ; 5.8 k, the stage's feed times its ratio
 xc_speed2 ref2 base2 cap_cmim w=5u l=5u
-xr_ballast2 ref2 bias2 vss rppd w=0.5u l=9.85u b=0 ; 5.2 k, isolation and ballast for the output stage bases
+xr_ballast2 ref2 bias2 vss rppd w=1u l=0.9u b=0 ; 0.3 k, the output stage's base feed
 
 * Start kick. For about 10 ns after con rises, start shorts both reference base resistors, so
 * each reference starts as a plain diode and none conducts at a high Vce while its base catches
@@ -87,6 +85,6 @@ xmn_start2 ref2 start base2 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p
 * The references are released with con, the stage bases with bon.
 xmn_off_ref1 ref1 coff vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmn_off_ref2 ref2 coff vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmn_off_bias1 bias1 boff vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; stage base and its 0.5 pF match below 0.15 V within 2 ns
-xmn_off_bias2 bias2 boff vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmn_off_bias1 bias1 boff vss vss sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; holds the driver base under 0.1 V against its reference through the 4 k feed
+xmn_off_bias2 bias2 boff vss vss sg13_hv_nmos w=32u l=0.45u ng=4 ad=4.48p as=6.72p pd=32.96u ps=49.44u ; sinks the 1.2 mA of the running reference through the 0.3 k feed with the base under 0.15 V
 .ends bias_mirror

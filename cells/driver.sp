@@ -16,8 +16,11 @@ xq1h mid b e vss npn13G2 Nx=1
 xq1i mid b e vss npn13G2 Nx=1
 xq1j mid b e vss npn13G2 Nx=1
 
-* upper device, common base
-xq2 c vcb mid vss npn13G2 Nx=10
+* upper devices, common base
+* Two of Nx=5 rather than one of Nx=10: extraction writes a group of emitters that share all three
+* nets as one device whenever their count is an Nx of this cell, so no device here may be of Nx=10.
+xq2a c vcb mid vss npn13G2 Nx=5
+xq2b c vcb mid vss npn13G2 Nx=5
 
 * at-device base bypass
 * A small plate keeps the bypass capacitive up to 110 GHz; a larger one turns inductive and gives the
