@@ -11,6 +11,11 @@ GROUPS = (4, 3, 4)
 DRAINS = {"A": "ref1", "B": "ref2", "C": "copy_gate"}
 UNIT = dict(w=20, l=1, ng=2)
 
+# References of each stage: device count, emitter rsil (w, l) and base rppd (w, l), driver first
+REFERENCES = (4, 6)
+EMITTER = ((5, 78), (5, 56))
+BASE = ((0.5, 165), (0.5, 11))
+
 
 def copy_row(pattern):
     supply = Tap("ntap1", "vcc")
@@ -24,31 +29,22 @@ def copy_row(pattern):
     return Row(items + [dummy, supply], well="vcc")
 
 
-def long_row(*pieces):
-    return Row([Res("rppd", bottom, top, 0.5, length, lying=True) for bottom, top, length in pieces], gap=2.0, thick=False)
-
-
 def build(layout):
     assert COPIES == COPIES[::-1] and sum(GROUPS) == len(COPIES), "the copy rows must be symmetric"
     cell = layout.create_cell("bias_mirror")
     ground, supply = Tap("ptap1", "vss"), Tap("ntap1", "vcc")
     mirror = dict(w=40, l=2, ng=4)
-    base1 = ["ref1", "base1_a", "base1_b", "base1_c", "base1_d", "base1_e", "base1"]
-    base2 = ["ref2", "base2_a", "base2_b", "base2_c", "base2"]
+    driver = [Npn("ref1", "base1", "emit1") for _ in range(REFERENCES[0])]
+    stage = [Npn("ref2", "base2", "emit2") for _ in range(REFERENCES[1])]
     rows = [
-        # references along the bottom at the row ends, ref2 next to the output stage; the ballasts
-        # and base pull-downs are drawn at the stages (layout/feeds.py)
-        Row([ground, Npn("ref1", "base1", "emit1"), Npn("ref1", "base1", "emit1"), Res("rsil", "emit1", "vss", 5, 37.31),
-             Cap("ref1", "base1", 5, 5), ground,
-             Cap("ref2", "base2", 5, 5), Res("rsil", "emit2", "vss", 5, 10.5),
-             Npn("ref2", "base2", "emit2"), Npn("ref2", "base2", "emit2"), Npn("ref2", "base2", "emit2"), ground], thick=False),
+        # references along the bottom at the row ends, ref2 next to the output stage; the base
+        # feeds and base pull-downs are drawn at the stages (layout/feeds.py)
+        Row([ground, *driver, Cap("ref1", "base1", 5, 5), ground, Cap("ref2", "base2", 5, 5), *stage, ground], thick=False),
 
-        # base resistors of the references, lying
-        long_row((base1[0], base1[1], 68.24), (base1[1], base1[2], 68.24)),
-        long_row((base1[2], base1[3], 68.24), (base1[3], base1[4], 68.24)),
-        long_row((base1[4], base1[5], 68.24), (base1[5], base1[6], 68.24)),
-        long_row((base2[0], base2[1], 64.45), (base2[1], base2[2], 64.45)),
-        long_row((base2[2], base2[3], 64.45), (base2[3], base2[4], 64.45)),
+        # emitter and base resistors of the references, lying
+        Row([Res("rsil", "emit1", "vss", *EMITTER[0], lying=True), Res("rsil", "emit2", "vss", *EMITTER[1], lying=True),
+             Res("rppd", "ref2", "base2", *BASE[1], lying=True)], gap=2.0, thick=False),
+        Row([Res("rppd", "ref1", "base1", *BASE[0], lying=True)], thick=False),
 
         # switches, pull-downs and the start kick
         Row([ground, nmos("pgate", "con", "pg_sink", 4), nmos("copy_gate", "con", "cp_sink", 16, ng=2),

@@ -1,15 +1,17 @@
-# driver: ten npn13G2 (Nx = 1) in a row under one Nx = 10 upper device, with the base bypass beside it
+# driver: ten npn13G2 (Nx = 1) in a row under two Nx = 5 upper devices, with the base bypass beside them
 from draw import cuts, device, label, place, rect, stack
 
 GAP = 0.6  # between device rings
 
-# npn13G2 in its own coordinates: lower (Nx = 1) and upper (Nx = 10)
+# npn13G2 in its own coordinates: lower (Nx = 1) and upper (Nx = 5)
 LEFT, BOTTOM, TOP = -3.35, -3.33, 3.78
 LOWER_RIGHT = 3.35
 LOWER_BAR = (-0.925, 0.925)  # emitter and collector bars
 LOWER_BASE = (-0.975, 0.975)
-UPPER_RIGHT = 20.0
-BAR_LEFT, BAR_RIGHT = -0.925, 17.575
+UPPER_RIGHT = 10.75
+BAR_LEFT, BAR_RIGHT = -0.925, 8.325
+BASE_LEFT, BASE_RIGHT = -0.975, 8.375
+UPPER_PITCH = UPPER_RIGHT - LEFT + GAP
 
 LOWER_COUNT = 10
 LOWER_PITCH = LOWER_RIGHT - LEFT + GAP
@@ -26,7 +28,7 @@ OVERHANG = 4.0  # e strap past the row on each side
 def build(layout):
     cell = layout.create_cell("driver")
     lower = device(layout, "npn13G2", Nx=1)
-    upper = device(layout, "npn13G2", Nx=10)
+    upper = device(layout, "npn13G2", Nx=5)
     stopper = device(layout, "rsil", w="5u", l="1u")
     plate = device(layout, "rfcmim", w="10.8u", l="10.8u", wfeed="5u")
 
@@ -51,19 +53,22 @@ def build(layout):
         rect(cell, "M1", *placed.box(LOWER_BAR[0], 1.01, LOWER_BAR[1], 2.9))
         cuts(cell, "M1", *placed.box(LOWER_BAR[0], RAIL[0], LOWER_BAR[1], 2.9))
 
-    # upper device, centred over the row
-    upper_x = round((centre - (BAR_LEFT + BAR_RIGHT) / 2) / 0.005) * 0.005
+    # upper devices side by side, centred over the row
+    upper_x = round((centre - (UPPER_PITCH + BAR_LEFT + BAR_RIGHT) / 2) / 0.005) * 0.005
     upper_y = TOP + GAP - BOTTOM
-    top = place(cell, upper, upper_x, upper_y)
-
-    # middle node: a rail under the row, widened to the upper emitter over the upper device's span
     rect(cell, "M2", first + LOWER_BAR[0], RAIL[0], last + LOWER_BAR[1], RAIL[1])
-    rect(cell, "M2", *top.box(BAR_LEFT, RAIL[0] - upper_y, BAR_RIGHT, 0.77))
+    for index in range(2):
+        top = place(cell, upper, upper_x + index * UPPER_PITCH, upper_y)
 
-    # upper collector up to the c band, which runs out to the right
-    rect(cell, "M1", *top.box(BAR_LEFT, 1.01, BAR_RIGHT, 3.6))
-    stack(cell, "M1", "M3", *top.box(BAR_LEFT, 1.3, BAR_RIGHT, 3.6))
-    band_right = upper_x + UPPER_RIGHT + 2.0
+        # middle node: the rail under the row, widened to each upper emitter
+        rect(cell, "M2", *top.box(BAR_LEFT, RAIL[0] - upper_y, BAR_RIGHT, 0.77))
+
+        # collector up to the c band
+        rect(cell, "M1", *top.box(BAR_LEFT, 1.01, BAR_RIGHT, 3.6))
+        stack(cell, "M1", "M3", *top.box(BAR_LEFT, 1.3, BAR_RIGHT, 3.6))
+
+    # c band over both, out to the right
+    band_right = upper_x + UPPER_PITCH + UPPER_RIGHT + 2.0
     cuts(cell, "M3", upper_x + BAR_LEFT, upper_y + BAND[0], band_right, upper_y + BAND[1])
 
     # e strap, wide and out on both sides of the row
@@ -81,9 +86,11 @@ def build(layout):
     right_head = (stopper_x + 0.07, stopper_x + 0.33)
     left_head = (stopper_x - 1.33, stopper_x - 1.07)
 
-    # upper base out to the stopper's right head
+    # Upper bases out to the stopper's right head, and joined between the devices. The strap is
+    # wide only outside the devices, because under a bar it would lie under the middle node.
     base = (upper_y - 2.4, upper_y - 1.02)
-    rect(cell, "M1", right_head[0], base[0], upper_x + BAR_LEFT - 0.05, base[1])
+    rect(cell, "M1", right_head[0], base[0], upper_x + BASE_LEFT, base[1])
+    rect(cell, "M1", upper_x + BASE_RIGHT, base[0], upper_x + UPPER_PITCH + BASE_LEFT, base[1])
 
     # vcb pad on the base strap
     pad = (right_head[0], base[0] + 0.2, upper_left + 1.5, base[1])

@@ -5,10 +5,13 @@
 # reference, vbe, boost, boff and lines_low instead.
 from draw import Cap, Res, Row, Tap, draw_rows, label, nmos
 
-# ballast lengths of bias_mirror.sp: 10 k for the driver, 5.2 k for the output stage
+# Base feeds (rppd w, l) and base pull-downs (w, ng) of bias_mirror.sp: a 4 k feed for the driver
+# and a 0.3 k feed for the output stage
 FEEDS = {
-    "driver_feed": dict(base="bias1", reference="ref1", ballast=19.1, cascode="vcb1", bypass="bypass1", middle="mid1"),
-    "stage_feed": dict(base="b", reference="ref2", ballast=9.85, cascode="vcb2", bypass="bypass2", middle="mid2"),
+    "driver_feed": dict(base="bias1", reference="ref1", ballast=(0.5, 7.7), pulldown=(6, 2),
+                        cascode="vcb1", bypass="bypass1", middle="mid1"),
+    "stage_feed": dict(base="b", reference="ref2", ballast=(1, 0.9), pulldown=(32, 4),
+                       cascode="vcb2", bypass="bypass2", middle="mid2"),
 }
 
 
@@ -19,11 +22,12 @@ def build(layout, name):
     ground = Tap("ptap1", "vss")
     rows = [
         # base pull-down, base sense and precharge follower, nearest the stage
-        Row([ground, nmos(base, "boff", "vss", 2), nmos("lines_low", base, "vss", 10, ng=2),
+        Row([ground, nmos(base, "boff", "vss", feed["pulldown"][0], ng=feed["pulldown"][1]),
+             nmos("lines_low", base, "vss", 10, ng=2),
              nmos("vcc", "boost", middle, 1), ground]),
 
         # ballast and bypass feed
-        Row([ground, Res("rppd", feed["reference"], base, 0.5, feed["ballast"]),
+        Row([ground, Res("rppd", feed["reference"], base, *feed["ballast"]),
              Res("rppd", cascode, feed["bypass"], 2, 3), ground], thick=False),
 
         # precharge resistor, lying
