@@ -566,14 +566,23 @@ via from Via1 to Via4 and 1.4 mA a TopVia1. The output stage's collector band ha
 joined only at its end, so its 24 mA ran on Metal3 alone at 4 mA/um, and the emitter strap carried
 12 mA to each end on Metal3 alone at 2.9 mA/um. Both now have vias along their whole length.
 
+Each lower device of the output stage carries about 4 mA through its own emitter ballast, and
+near twice that at the peaks of a large drive. The ballast's heads are the narrowest part of that
+path, so each head sits in a Metal1 to Metal3 pad 4 um wide with 24 vias on each cut layer, and the
+emitter reaches its ballast on Metal3 and Metal4 joined along their length. The widths below are
+those drawn by `make layout`.
+
 | Strap | Metals | Width (um) | Current | Per um of width |
 |---|---|---|---|---|
-| Output stage emitter strap e | Metal3 to Metal5 | 4.2 | 12 mA to each end | 2.9 mA/um, 0.95 a metal |
+| Output stage emitter strap e | Metal3 to Metal5 | 4.5 | 12 mA to each end | 2.7 mA/um, 0.89 a metal |
+| Output stage emitter lead to the ballast, each | Metal3 and Metal4 | 2.4 | 4 mA, 8 mA at peaks | 1.7 mA/um, 0.83 a metal (1.67 at peaks) |
+| Output stage ballast head pad, each head | Metal1 to Metal3, 24 Via1 and 24 Via2 | 4.0 | 4 mA, 8 mA at peaks | 0.17 mA a via (0.33 at peaks), 0.5 mA/um of Metal1 on the two sides of the contact (1.0 at peaks) |
 | Output stage collector band c | Metal3 to TopMetal1 | 6.0 | 24 mA at its end | 4.0 mA/um, against 21 mA/um for the stack |
-| Output stage middle-node sheet, each column | Metal2 | 24.5 | 8 mA | 0.33 mA/um |
+| Output stage middle-node sheet, each device | Metal2 | 9.25 | 4 mA | 0.43 mA/um |
 | Driver emitter strap e | Metal3 and Metal4 | 4.2 | 12 mA, all at one end | 2.9 mA/um, 1.43 a metal |
 | Driver collector band c | Metal3 and Metal4 | 4.0 | 12 mA | 3.0 mA/um, 1.50 a metal |
-| Driver middle-node rail beside the upper device | Metal2 | 3.7 | 4.8 mA from four lower devices | 1.30 mA/um |
+| Driver middle-node sheet, each upper device | Metal2 | 9.25 | 6 mA | 0.65 mA/um |
+| Driver middle-node rail beside each upper device | Metal2 | 3.7 | 3.6 mA from three lower devices | 0.97 mA/um |
 | Driver lower collector stub, each | Metal1 | 1.85 | 1.2 mA | 0.65 mA/um |
 
 ## Layout: LVS refused the driver with its estimates
@@ -587,8 +596,10 @@ netlist, because their emitter count equals a size that the schematic already us
 device's). The extracted runs therefore give the driver's lower stage one 10 % area draw, where the
 drawing has ten. Over the 8 mismatch samples at tt the worst driver current error is 8.81 % extracted
 and 2.78 % with the amplifier from its schematic (bias bench at tt, `--samples 8`, in the run of
-the README's table and with `--schematic` on a clean clone of 0a36fc9). The row holds on the pessimistic netlist, and the drawing keeps ten devices. This is
-listed as a tool item (driver_merge in signoff/pending).
+the README's table and with `--schematic` on a clean clone of 0a36fc9). The row holds on the pessimistic netlist, and the drawing keeps ten devices. This was
+listed as a tool item. The upper device is now two of Nx = 5, so no Nx = 10 is left in the driver's
+schematic, and the extracted netlist keeps ten lower devices of Nx = 1 under two upper devices of
+Nx = 5 (`signoff extract signoff/driver.toml driver`).
 
 ## Level shifters half-way with VDDL absent
 With VCC up and VDDL at 0 V nothing held the level shifters' latches. cb_hv_n carries several times
