@@ -10,7 +10,7 @@ HOST_PATH := $(subst $(CURDIR)/$(VENV)/bin:,,$(PATH))
 export PATH := $(CURDIR)/$(VENV)/bin:$(HOST_PATH)
 PYTHON := python3
 
-.PHONY: all build venv lines seq typical test unit signoff committed twotone-sweep driver-sweep crossings mismatch s22-mismatch efficiency layout layout-png clean
+.PHONY: all build venv lines seq typical test unit signoff committed twotone-sweep driver-sweep stage-sweep crossings mismatch s22-mismatch compress-mismatch efficiency layout layout-png clean
 
 all: build typical
 
@@ -71,6 +71,11 @@ twotone-sweep: build committed
 driver-sweep: build committed
 	$(PYTHON) -B -m benches.driver_sweep record doc/records/driver_sweep.md
 
+# Output stage alone: drive sweeps across quiescent current, base feed and load at slow and tt,
+# from its schematic with an ideal bias and load; its record is committed, failed runs too.
+stage-sweep: build committed
+	$(PYTHON) -B -m benches.stage_sweep record doc/records/stage_sweep.md
+
 # Crossings of the specification's ranges, outside CI: each corner of benches/crossings.toml runs
 # the benches below; its record is committed, misses and failed runs too. Run with -j2.
 CROSSINGS := slow_cold_2v1 fast_hot_1v9 ss_bcs ff_wcs ff_wcs_hot
@@ -117,6 +122,18 @@ s22-mismatch: build committed
 		echo "exit status $$?" >> build/s22_mismatch/seed_$(S22_SEED).log
 	benches/s22_mismatch_record.sh $(S22_SEED) > build/s22_mismatch/record.md; status=$$?; \
 		cp build/s22_mismatch/record.md doc/records/s22_mismatch.md; exit $$status
+
+# Compression at slow over 8 mismatch samples, core and driver extracted, outside CI; its record is
+# committed, misses too.
+compress-mismatch: build committed
+	rm -rf build/compress_mismatch
+	mkdir -p build/compress_mismatch
+	cat signoff/sikpa.toml benches/compress_mismatch.toml > build/compress_mismatch/compress_mismatch.toml
+	-signoff sim build/compress_mismatch/compress_mismatch.toml compress --corner slow --samples 8 -j 2 \
+		--out build/compress_mismatch/run > build/compress_mismatch/run.log 2>&1; \
+		echo "exit status $$?" >> build/compress_mismatch/run.log
+	benches/compress_mismatch_record.sh > build/compress_mismatch/record.md; status=$$?; \
+		cp build/compress_mismatch/record.md doc/records/compress_mismatch.md; exit $$status
 
 # Efficiency attempts: the design and each patch of benches/attempts/ on a copy of the committed
 # tree, outside CI; its record is committed, misses too. Run with -j2. The attempts change the
