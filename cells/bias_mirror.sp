@@ -1,5 +1,5 @@
 * bias_mirror: hv PMOS copies of IREF, low-density npn13G2 references, rppd ballast, start kick
-.subckt bias_mirror iref pgate bias1 bias2 con coff boff vcc vss
+.subckt bias_mirror iref pgate bias1 bias2 con ahead_n ref_off base_off vcc vss
 
 * IREF input, always on
 xmn_in iref iref vss vss sg13_hv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u ; mirror unit, 100 uA at 0.3 V overdrive, 80 um2 for matching
@@ -11,13 +11,14 @@ xmp_pg pgate pgate vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.
 xmp_pg_off pgate con vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; parks pgate at VCC
 
 * Copy line for the references, up while con is high. The references run from cb_en on, so at
-* bias_en only the stage bases are left to charge. boff holds the stage bases down until then.
+* bias_en only the stage bases are left to charge. base_off holds the stage bases down until then.
 xmn_cp_copy0 cp_sink iref vss vss sg13_hv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u ; two mirror units, 200 uA
 xmn_cp_copy1 cp_sink iref vss vss sg13_hv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 xmn_cp_on copy_gate con cp_sink vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u ; switch
 xmp_cp0 copy_gate copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u ; copy unit, 100 uA, L = 1 um keeps the ratio with 0.6 V across a copy
 xmp_cp1 copy_gate copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xmp_cp_off copy_gate con vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; parks the copy line at VCC
+xmp_cp_hold copy_gate ahead_n vcc vcc sg13_hv_pmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u ; holds the copy line within 0.3 V of VCC against its 200 uA sink while the references wait for the release
 
 * driver reference copies, 8 units
 xmp_copy1_0 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
@@ -70,23 +71,23 @@ xr_base2d base2_c base2 vss rppd w=0.5u l=64.45u b=0
 xc_speed2 ref2 base2 cap_cmim w=5u l=5u
 xr_ballast2 ref2 bias2 vss rppd w=0.5u l=9.85u b=0 ; 5.2 k, isolation and ballast for the output stage bases
 
-* Start kick. For about 10 ns after con rises, start shorts both reference base resistors, so
+* Start kick. For about 10 ns after ref_off falls, start shorts both reference base resistors, so
 * each reference starts as a plain diode and none conducts at a high Vce while its base catches
 * up. The kick is over well before bias_en, 20 ns after cb_en.
 xr_start_delay con start_late vss rhigh w=0.5u l=30u b=0 ; 98 k
 xc_start_delay start_late vss cap_cmim w=11.5u l=11.5u ; 0.2 pF
-xmn_start_reset start_late coff vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmp_start_a start_mid coff vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmn_start_reset start_late ref_off vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmp_start_a start_mid ref_off vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmp_start_b start start_late start_mid vcc sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmn_start_a start coff vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn_start_a start ref_off vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmn_start_b start start_late vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmn_start1 ref1 start base1 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmn_start2 ref2 start base2 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * power-down pull-downs
-* The references are released with con, the stage bases with bon.
-xmn_off_ref1 ref1 coff vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmn_off_ref2 ref2 coff vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmn_off_bias1 bias1 boff vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; stage base and its 0.5 pF match below 0.15 V within 2 ns
-xmn_off_bias2 bias2 boff vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* ref_off holds the references down and base_off the stage bases.
+xmn_off_ref1 ref1 ref_off vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmn_off_ref2 ref2 ref_off vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmn_off_bias1 bias1 base_off vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; stage base and its 0.5 pF match below 0.15 V within 2 ns
+xmn_off_bias2 bias2 base_off vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends bias_mirror

@@ -1,5 +1,5 @@
 * cascode_bias: npn13G2 diode stack, VGS-matched hv PMOS followers, wake boost
-.subckt cascode_bias pgate vcb1 vcb2 mid1 mid2 con coff bon boff vcc vss
+.subckt cascode_bias pgate vcb1 vcb2 mid1 mid2 shunt_gate1 shunt_gate2 nbias con coff bon boff vcc vss
 
 * Stack. The rhigh top resistor against the rppd and rsil bottom string cancels the Vbe drift
 * of the target node over temperature.

@@ -1,5 +1,5 @@
-* pd_switches: VDDL to VCC level shifters and the shutdown interlock
-.subckt pd_switches cb_en bias_en sense1 sense2 con coff bon boff vddl vcc vss
+* pd_switches: VDDL to VCC level shifters, the shutdown interlock, stage-base hold and reference enables
+.subckt pd_switches cb_en bias_en sense1 sense2 released con coff bon boff base_off ahead_n ref_off vddl vcc vss
 
 * cb_en shifter
 xmp_cb_inv cb_inv cb_en vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; lv, VDDL side
@@ -24,6 +24,35 @@ xmp_bon bon bias_hv_n vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p p
 xmn_bon bon bias_hv_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmp_boff boff bias_hv vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn_boff boff bias_hv vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* Stage-base enable. The stage bases are released with bias_en and the release of the wake
+* interlock. bon, not bias_hv, drives it, since bias_hv rises through a weak latch device and would
+* slow the edge at bias_en.
+xmp_held held released vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn_held held released vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmp_base_off_a base_off bon vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives about 0.1 pF of gates and wiring
+xmp_base_off_b base_off released vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmn_base_off_a base_off bon base_off_mid vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; two in series, as strong as one of 2 um
+xmn_base_off_b base_off_mid released vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmn_base_off_mid base_off_mid coff vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; both devices above are off asleep, and a floating node there stalls the operating point
+
+* Reference enables. The references follow con, except that they also wait for the release
+* whenever bias_en is up before it (ahead_n low), as when VCC comes up with both enables high.
+* bias_hv_n is used rather than bias_hv, since its set device holds it down from the first moment
+* of a VCC ramp, and its fall is delayed by about 7 ns here, so that a release that comes just
+* after bias_en in a normal wake never knocks the running references off.
+xr_ahead_delay bias_hv_n bias_late_n vss rhigh w=0.5u l=30u b=0 ; 98 k
+xc_ahead_delay bias_late_n vss cap_cmim w=8u l=8u ; 0.1 pF
+xmp_ahead_a ahead_mid bias_late_n vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_ahead_b ahead released ahead_mid vcc sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmn_ahead_a ahead bias_late_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn_ahead_b ahead released vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmp_ahead_n ahead_n ahead vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmn_ahead_n ahead_n ahead vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp_ref_off_a ref_off con vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp_ref_off_b ref_off ahead_n vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmn_ref_off_a ref_off con ref_off_mid vss sg13_hv_nmos w=8u l=0.45u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; falls with con as fast as coff does
+xmn_ref_off_b ref_off_mid ahead_n vss vss sg13_hv_nmos w=8u l=0.45u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * Bias line sense. lines_low is pulled up only once cb is off, and either bias line above
 * about 0.3 V holds it down, so con outlives cb_en until the stage bases are discharged.

@@ -1,7 +1,7 @@
 # bias_mirror: IREF mirror, copy array, low-density npn13G2 references and start kick
 from draw import Cap, Npn, Res, Row, Tap, draw_rows, label, nmos, pmos
 
-PORTS = ["iref", "pgate", "ref1", "ref2", "con", "coff", "vcc", "vss"]
+PORTS = ["iref", "pgate", "ref1", "ref2", "con", "ahead_n", "ref_off", "vcc", "vss"]
 
 # Copy array, one letter a unit: A drives ref1 (driver, 8 units), B drives ref2 (output stage,
 # 12 units), C is the copy line's own diode (2 units). Both rows read the same both ways, so all
@@ -52,8 +52,8 @@ def build(layout):
 
         # switches, pull-downs and the start kick
         Row([ground, nmos("pgate", "con", "pg_sink", 4), nmos("copy_gate", "con", "cp_sink", 16, ng=2),
-             nmos("ref1", "coff", "vss", 2), nmos("ref2", "coff", "vss", 2), ground,
-             nmos("start_late", "coff", "vss", 1), nmos("start", "coff", "vss", 1), nmos("start", "start_late", "vss", 1),
+             nmos("ref1", "ref_off", "vss", 2), nmos("ref2", "ref_off", "vss", 2), ground,
+             nmos("start_late", "ref_off", "vss", 1), nmos("start", "ref_off", "vss", 1), nmos("start", "start_late", "vss", 1),
              nmos("ref1", "start", "base1", 2), nmos("ref2", "start", "base2", 2), ground]),
 
         # IREF mirror: input, pgate and copy-line units about a centre tap, dummies at the ends
@@ -70,7 +70,8 @@ def build(layout):
 
         # pgate unit, parking switches and the start kick's pull-up
         Row([supply, pmos("pgate", "pgate", "vcc", 20, l=0.5, ng=2), pmos("pgate", "con", "vcc", 2),
-             pmos("copy_gate", "con", "vcc", 2), pmos("start_mid", "coff", "vcc", 2), pmos("start", "start_late", "start_mid", 2),
+             pmos("copy_gate", "con", "vcc", 2), pmos("copy_gate", "ahead_n", "vcc", 16, ng=2),
+             pmos("start_mid", "ref_off", "vcc", 2), pmos("start", "start_late", "start_mid", 2),
              supply], well="vcc"),
     ]
     spots = draw_rows(cell, rows, widths={"vss": 0.6, "vcc": 2.0, "ref1": 1.2, "ref2": 1.2})

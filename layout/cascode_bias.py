@@ -1,7 +1,21 @@
-# cascode_bias: diode stack, VGS replica, followers with their shunts, wake boost and pull-downs
+# cascode_bias: diode stack, VGS replica, followers with their shunts, wake boost and pull-downs; the wake
+# interlock's shunt detectors stand beside the shunts, so that the shunt gates and the detector nodes stay short
 from draw import Cap, Npn, Res, Row, Tap, draw_rows, label, nmos, pmos
 
-PORTS = ["pgate", "vcb1", "vcb2", "vbe", "boost", "con", "coff", "boff", "vcc", "vss"]
+PORTS = ["pgate", "vcb1", "vcb2", "vbe", "boost", "nbias", "det1_n", "det2_n", "con", "coff", "boff", "vcc", "vss"]
+
+
+def detector_nmos(stage):
+    """The wake interlock's shunt detector of one follower, with its inverter."""
+    det = f"det{stage}"
+    return [nmos(det, f"shunt_gate{stage}", "vss", 4), nmos(f"{det}_n", det, "vss", 1)]
+
+
+def detector_pmos(stage):
+    """The detector's reference, weak pull-up, park, hold while its cascode base is low, and inverter."""
+    det = f"det{stage}"
+    return [pmos(det, "pgate", "vcc", 1, l=0.5), pmos(det, "coff", "vcc", 1, l=4), pmos(det, "con", "vcc", 1),
+            pmos(det, f"vcb{stage}", "vcc", 1, l=1), pmos(f"{det}_n", det, "vcc", 2)]
 
 
 def build(layout):
@@ -29,9 +43,9 @@ def build(layout):
              ground,
              nmos("nbias", "coff", "vss", 1), nmos("vbe", "coff", "vss", 0.5, l=10),
              nmos("shunt_gate1", "coff", "vss", 1), nmos("shunt_gate2", "coff", "vss", 1), ground]),
-        Row([ground, nmos("vcb1", "shunt_gate1", "vss", 10, ng=2), nmos("vcb1", "pulldown_gate", "vss", 8),
+        Row([ground, nmos("vcb1", "shunt_gate1", "vss", 10, ng=2), *detector_nmos(1), nmos("vcb1", "pulldown_gate", "vss", 8),
              nmos("boost_top1", "boost", "vcb1", 16, ng=2), ground,
-             nmos("vcb2", "shunt_gate2", "vss", 10, ng=2), nmos("vcb2", "pulldown_gate", "vss", 8),
+             nmos("vcb2", "shunt_gate2", "vss", 10, ng=2), *detector_nmos(2), nmos("vcb2", "pulldown_gate", "vss", 8),
              nmos("boost_top2", "boost", "vcb2", 16, ng=2), ground,
              nmos("boost_n", "con", "boost_mid", 4), nmos("boost_mid", "boff", "vss", 4),
              nmos("boost", "boost_n", "vss", 2), nmos("pulldown_gate", "con", "vss", 2), ground,
@@ -50,6 +64,7 @@ def build(layout):
              pmos("shunt_gate2", "follower_gate", "vcb2", 40, l=0.5, ng=2), supply,
              pmos("follower_gate", "con", "vcc", 4),
              pmos("boost_n", "con", "vcc", 2), pmos("boost_n", "boff", "vcc", 2), pmos("boost", "boost_n", "vcc", 8, ng=2),
+             supply, *detector_pmos(1), supply, *detector_pmos(2),
              supply], well="vcc"),
 
         # hold and pull-down capacitors

@@ -14,19 +14,21 @@ import driver  # noqa: E402
 import feeds  # noqa: E402
 import output_stage  # noqa: E402
 import pd_switches  # noqa: E402
+import wake_interlock  # noqa: E402
 from draw import LAYERS, cuts, label, rect  # noqa: E402
 
 BLOCKS = {"output_stage": output_stage.build, "pd_switches": pd_switches.build, "bias_mirror": bias_mirror.build,
-          "cascode_bias": cascode_bias.build, **{name: partial(feeds.build, name=name) for name in feeds.FEEDS}}
+          "cascode_bias": cascode_bias.build, "wake_interlock": wake_interlock.build,
+          **{name: partial(feeds.build, name=name) for name in feeds.FEEDS}}
 OUTPUT = "build/layout"
 
 # Floorplan, left to right: the cascode-base bias over the driver's feeds, at the corner that
-# faces the driver; the bias mirror with its references along the bottom; the output stage with
+# faces the driver, with the wake interlock above it on the followers' nets; the bias mirror with its references along the bottom; the output stage with
 # its feeds and the power-down switches above it. Each group's ports leave on Metal2 to the left,
 # into a channel of Metal3 columns, and the columns meet Metal4 buses along the top. The stages'
 # own ports are labelled at their blocks, and the supplies, the reference and the enables on the
 # buses.
-GROUPS = (("driver_feed", "cascode_bias"), ("bias_mirror",), ("output_stage", "stage_feed", "pd_switches"))
+GROUPS = (("driver_feed", "cascode_bias"), ("bias_mirror", "wake_interlock"), ("output_stage", "stage_feed", "pd_switches"))
 STACK_GAP = 4.0  # between the blocks of a stack
 CHANNEL_MARGIN = 2.0  # between a channel's last column and the blocks on either side
 BUS_MARGIN = 3.0  # between the highest block and the first bus

@@ -2,7 +2,7 @@
 # its middle-node precharge, drawn at the stage that they serve. The schematic keeps them in
 # bias_mirror, cascode_bias and pd_switches; here they sit beside the stage so that its base, its
 # cascode base and its middle node stay short, and the long straps of the core carry the
-# reference, vbe, boost, boff and lines_low instead.
+# reference, vbe, boost, base_off and lines_low instead.
 from draw import Cap, Res, Row, Tap, draw_rows, label, nmos
 
 # ballast lengths of bias_mirror.sp: 10 k for the driver, 5.2 k for the output stage
@@ -19,7 +19,7 @@ def build(layout, name):
     ground = Tap("ptap1", "vss")
     rows = [
         # base pull-down, base sense and precharge follower, nearest the stage
-        Row([ground, nmos(base, "boff", "vss", 2), nmos("lines_low", base, "vss", 10, ng=2),
+        Row([ground, nmos(base, "base_off", "vss", 2), nmos("lines_low", base, "vss", 10, ng=2),
              nmos("vcc", "boost", middle, 1), ground]),
 
         # ballast and bypass feed
@@ -33,7 +33,7 @@ def build(layout, name):
         Row([Cap(feed["bypass"], "vss", 35, 35)], thick=False),
     ]
     spots = draw_rows(cell, rows, widths={"vss": 0.6, "vcc": 0.6, cascode: 0.6})
-    for port in (base, feed["reference"], "boff", "lines_low", cascode, "vbe", "boost", middle, "vcc", "vss"):
+    for port in (base, feed["reference"], "base_off", "lines_low", cascode, "vbe", "boost", middle, "vcc", "vss"):
         metal, x, y = spots[port][0]
         label(cell, metal, port, x, y, size=0.3)
     return cell

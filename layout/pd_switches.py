@@ -1,7 +1,9 @@
-# pd_switches: level shifters, bias enables and the interlock; the line sense is drawn at the stages
-from draw import Mos, Res, Row, Tap, draw_rows, label, nmos, pmos
+# pd_switches: level shifters, bias enables, stage-base hold, reference enables and the shutdown interlock; the line
+# sense is drawn at the stages
+from draw import Cap, Mos, Res, Row, Tap, draw_rows, label, nmos, pmos
 
-PORTS = ["cb_en", "bias_en", "lines_low", "con", "coff", "bon", "boff", "vddl", "vcc", "vss"]
+PORTS = ["cb_en", "bias_en", "lines_low", "released", "con", "coff", "bon", "boff", "base_off", "ahead_n", "ref_off",
+         "vddl", "vcc", "vss"]
 
 
 def build(layout):
@@ -39,6 +41,27 @@ def build(layout):
         Row([Tap("ntap1", "vddl"),
              Mos("pmos", "cb_inv", "cb_en", "vddl", 1, 0.13), Mos("pmos", "bias_inv", "bias_en", "vddl", 1, 0.13),
              Tap("ntap1", "vddl")], well="vddl", thick=False),
+
+        # hv NMOS: stage-base hold and reference enables
+        Row([ground,
+             nmos("held", "released", "vss", 1), nmos("base_off", "bon", "base_off_mid", 4),
+             nmos("base_off_mid", "released", "vss", 4), nmos("base_off_mid", "coff", "vss", 1),
+             ground,
+             nmos("ahead", "bias_late_n", "vss", 1), nmos("ahead", "released", "vss", 1), nmos("ahead_n", "ahead", "vss", 2),
+             nmos("ref_off", "con", "ref_off_mid", 8), nmos("ref_off_mid", "ahead_n", "vss", 8),
+             ground]),
+        # hv PMOS on VCC
+        Row([supply,
+             pmos("held", "released", "vcc", 1), pmos("base_off", "bon", "vcc", 4), pmos("base_off", "released", "vcc", 4),
+             supply,
+             pmos("ahead_mid", "bias_late_n", "vcc", 2), pmos("ahead", "released", "ahead_mid", 2),
+             pmos("ahead_n", "ahead", "vcc", 4),
+             pmos("ref_off", "con", "vcc", 4), pmos("ref_off", "ahead_n", "vcc", 4),
+             supply], well="vcc"),
+
+        # delay of bias_hv_n for the reference enables
+        Row([Res("rhigh", "bias_hv_n", "bias_late_n", 0.5, 30, lying=True), Cap("bias_late_n", "vss", 8, 8)], gap=2.0,
+            thick=False),
     ]
     spots = draw_rows(cell, rows, widths={"vss": 0.6, "vcc": 0.6})
     for port in PORTS:
