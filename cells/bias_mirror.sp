@@ -1,4 +1,4 @@
-* bias_mirror: hv PMOS copies of IREF, low-density npn13G2 references, rppd ballast, start kick
+* bias_mirror: hv PMOS copies of IREF, npn13G2 references near their stages' densities, rppd ballast, start kick
 .subckt bias_mirror iref pgate bias1 bias2 con ahead_n ref_off base_off vcc vss
 
 * IREF input, always on
@@ -20,7 +20,7 @@ xmp_cp1 copy_gate copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p
 xmp_cp_off copy_gate con vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; parks the copy line at VCC
 xmp_cp_hold copy_gate ahead_n vcc vcc sg13_hv_pmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u ; holds the copy line within 0.3 V of VCC against its 200 uA sink while the references wait for the release
 
-* driver reference copies, 8 units
+* driver reference copies, 12 units, 1.2 mA
 xmp_copy1_0 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xmp_copy1_1 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xmp_copy1_2 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
@@ -29,8 +29,12 @@ xmp_copy1_4 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p 
 xmp_copy1_5 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xmp_copy1_6 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xmp_copy1_7 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xmp_copy1_8 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xmp_copy1_9 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xmp_copy1_10 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xmp_copy1_11 ref1 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 
-* output stage reference copies, 12 units
+* output stage reference copies, 16 units, 1.6 mA
 xmp_copy2_00 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xmp_copy2_01 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xmp_copy2_02 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
@@ -43,29 +47,29 @@ xmp_copy2_08 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p
 xmp_copy2_09 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xmp_copy2_10 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xmp_copy2_11 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xmp_copy2_12 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xmp_copy2_13 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xmp_copy2_14 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xmp_copy2_15 ref2 copy_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 
-* References. Each runs below its stage's current density, so that biasing takes about 2 mA
-* rather than a tenth of the stage current, and a low-density device also spreads less in Vbe. The
-* rsil emitter resistor makes up the Vbe step between the two densities, and its +3100 ppm/K
-* follows that step over temperature. Each base resistor is the stage's feed times the stage ratio
-* plus an extra drop, which lifts the stage by about the base current it takes from its reference.
-xq_ref1a ref1 base1 emit1 vss npn13G2 Nx=1 ; 0.2 mA, a fifth of the driver density
+* References, two a stage. Each reference's rsil emitter resistor carries the part of its base
+* voltage that the stage's own emitter resistance needs, and the Vbe step between the two current
+* densities is the part that does not scale with the rsil sheet: at the kit's resistor corners
+* rsil moves by 14 % either way, so the references run at or near their stage's density and that
+* step stays small. At a quarter of the output stage density the step was near 40 mV and the stage
+* current moved by -17 % at ss devices with bcs passives; at the density it moves by 4 %.
+* Each base resistor is the stage's feed times the stage ratio plus an extra drop, which lifts the
+* stage by about the base current it takes from its reference.
+xq_ref1a ref1 base1 emit1 vss npn13G2 Nx=1 ; 0.6 mA, half the driver density
 xq_ref1b ref1 base1 emit1 vss npn13G2 Nx=1
-xq_ref1c ref1 base1 emit1 vss npn13G2 Nx=1
-xq_ref1d ref1 base1 emit1 vss npn13G2 Nx=1
-xr_emit1 emit1 vss vss rsil w=5u l=78.000u b=0 ; 44 ohm
-xr_base1 ref1 base1 vss rppd w=0.5u l=165.000u b=0 ; 47 k, the driver's feed times its ratio
+xr_emit1 emit1 vss vss rsil w=5u l=20.000u b=0 ; 30 ohm, 36 mV: the Vbe step at half the density
+xr_base1 ref1 base1 vss rppd w=0.5u l=98.000u b=0 ; 51 k, the driver's 4 k feed times its ratio of 10, and the lift
 xc_speed1 ref1 base1 cap_cmim w=5u l=5u ; carries the base with the collector as the start kick ends
 xr_ballast1 ref1 bias1 vss rppd w=0.5u l=7.7u b=0 ; 4 k, the driver's base feed
-* Six references, so that the stage current averages their Vbe draws as well as its own.
-xq_ref2a ref2 base2 emit2 vss npn13G2 Nx=1 ; 0.2 mA, under a third of the output stage density
+xq_ref2a ref2 base2 emit2 vss npn13G2 Nx=1 ; 0.8 mA, the output stage density
 xq_ref2b ref2 base2 emit2 vss npn13G2 Nx=1
-xq_ref2c ref2 base2 emit2 vss npn13G2 Nx=1
-xq_ref2d ref2 base2 emit2 vss npn13G2 Nx=1
-xq_ref2e ref2 base2 emit2 vss npn13G2 Nx=1
-xq_ref2f ref2 base2 emit2 vss npn13G2 Nx=1
-xr_emit2 emit2 vss vss rsil w=5u l=56.000u b=0 ; 26 ohm
-xr_base2 ref2 base2 vss rppd w=0.5u l=11.000u b=0 ; 5.8 k, the stage's feed times its ratio
+xr_emit2 emit2 vss vss rsil w=5u l=13.700u b=0 ; 21 ohm, 33 mV, the stage's own 8 ohm ballast at 4 mA
+xr_base2 ref2 base2 vss rppd w=0.5u l=11.000u b=0 ; 5.7 k, the stage's 0.3 k feed times its ratio of 15, and the lift
 xc_speed2 ref2 base2 cap_cmim w=5u l=5u
 xr_ballast2 ref2 bias2 vss rppd w=1u l=0.9u b=0 ; 0.3 k, the output stage's base feed
 
@@ -87,5 +91,5 @@ xmn_start2 ref2 start base2 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p
 xmn_off_ref1 ref1 ref_off vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmn_off_ref2 ref2 ref_off vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmn_off_bias1 bias1 base_off vss vss sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; holds the driver base under 0.1 V against its reference through the 4 k feed
-xmn_off_bias2 bias2 base_off vss vss sg13_hv_nmos w=32u l=0.45u ng=4 ad=4.48p as=6.72p pd=32.96u ps=49.44u ; sinks the 1.2 mA of the running reference through the 0.3 k feed with the base under 0.15 V
+xmn_off_bias2 bias2 base_off vss vss sg13_hv_nmos w=32u l=0.45u ng=4 ad=4.48p as=6.72p pd=32.96u ps=49.44u ; sinks the 1.6 mA of the running reference through the 0.3 k feed with the base under 0.15 V
 .ends bias_mirror

@@ -13,7 +13,7 @@
 * The line adds about 0.3 pF to that node as well.
 .subckt input_match rfin b vss
 xtl_in_stub rfin vss vss tl_in_stub
-xc_in rfin n_in vss cap_rfcmim w=7.41u l=7.41u wfeed=5u
+xc_in rfin n_in vss cap_rfcmim w=7.32u l=7.32u wfeed=5u
 xtl_in n_in b vss tl_in
 .ends input_match
 
@@ -30,9 +30,9 @@ xtl_in n_in b vss tl_in
 * lowers that conductance, so the output match below carries more of S22.
 .subckt interstage c b vcc vss
 xtl_stub1 c se vss tl_stub1
-xc_se se vss vss cap_rfcmim w=11.85u l=11.85u wfeed=5u
+xc_se se vss vss cap_rfcmim w=11.3u l=11.3u wfeed=5u
 xr_se se vcc vss rsil w=30u l=25.3u
-xc_is c n_is vss cap_rfcmim w=7.77u l=7.77u wfeed=5u
+xc_is c n_is vss cap_rfcmim w=7.87u l=7.87u wfeed=5u
 xtl_is n_is b vss tl_is
 .ends interstage
 
@@ -45,9 +45,9 @@ xtl_is n_is b vss tl_is
 * across the corners, so both edges of the band stay inside -8.5 dB at the four corners.
 .subckt output_match c rfout vcc vss
 xtl_stub2 c se vss tl_stub2
-xc_se se vss vss cap_rfcmim w=15.03u l=15.03u wfeed=5u
-xr_se se vcc vss rsil w=30u l=5.47u
-xc_out c n_out vss cap_rfcmim w=7u l=7u wfeed=5u
+xc_se se vss vss cap_rfcmim w=14.7u l=14.7u wfeed=5u
+xr_se se vcc vss rsil w=30u l=6.89u
+xc_out c n_out vss cap_rfcmim w=7.29u l=7.29u wfeed=5u
 xtl_out n_out rfout vss tl_out
 xtl_out_stub rfout vss vss tl_out_stub
 .ends output_match

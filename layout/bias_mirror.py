@@ -1,20 +1,20 @@
-# bias_mirror: IREF mirror, copy array, low-density npn13G2 references and start kick
+# bias_mirror: IREF mirror, copy array, npn13G2 references near their stages' densities and start kick
 from draw import Cap, Npn, Res, Row, Tap, draw_rows, label, nmos, pmos
 
 PORTS = ["iref", "pgate", "ref1", "ref2", "con", "ahead_n", "ref_off", "vcc", "vss"]
 
-# Copy array, one letter a unit: A drives ref1 (driver, 8 units), B drives ref2 (output stage,
-# 12 units), C is the copy line's own diode (2 units). Both rows read the same both ways, so all
-# three letters share the array's centre; the taps split each row 4-3-4 about that centre.
-COPIES = "BABABCBABAB"
-GROUPS = (4, 3, 4)
+# Copy array, one letter a unit: A drives ref1 (driver, 12 units), B drives ref2 (output stage,
+# 16 units), C is the copy line's own diode (2 units). Both rows read the same both ways, so all
+# three letters share the array's centre; the taps split each row 5-5-5 about that centre.
+COPIES = "BABABABCBABABAB"
+GROUPS = (5, 5, 5)
 DRAINS = {"A": "ref1", "B": "ref2", "C": "copy_gate"}
 UNIT = dict(w=20, l=1, ng=2)
 
 # References of each stage: device count, emitter rsil (w, l) and base rppd (w, l), driver first
-REFERENCES = (4, 6)
-EMITTER = ((5, 78), (5, 56))
-BASE = ((0.5, 165), (0.5, 11))
+REFERENCES = (2, 2)
+EMITTER = ((5, 20), (5, 13.7))
+BASE = ((0.5, 98), (0.5, 11))
 
 
 def copy_row(pattern):
