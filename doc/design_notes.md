@@ -698,3 +698,52 @@ the feed's new size the rppd of the patch would have dropped most of VCC and the
 stopped with no compression to fit, so the patch keeps the old feed's 3.6 um length, about 30 ohm;
 the model fitted at slow then misses its OP1dB row (-7.54 dBm against 6 dBm, model bench at slow on
 a patched copy).
+
+## Class AB gives up gain at 60 GHz
+The plan's class-AB stage assumed that a stage fed from a low base resistance would lift its
+average current with the drive and so hold its gain. At 60 GHz it does not: the stage's |Y21| at
+60 GHz saturates with its current (an Nx = 5 device at slow from 21 mS at 0.82 mA to 90 mS at
+14.5 mA, scratch deck of one device), so a stage whose current swings deep loses gain even as its
+average current rises. The stage sweep (benches/stage_sweep.py, schematic, scratch run on 9ec0871
+with uncommitted cells) read at 7.2 dBm at the collector at slow: 12 mA quiescent gives up 1.23 to
+1.64 dB, 16 mA 0.74 to 1.0 dB, 20 mA 0.46 to 0.58 dB and 24 mA 0.34 to 0.44 dB, with feeds of
+30 and 300 ohm; a 5.2 k feed is worse at every current, and the load from 45 to 75 ohm hardly
+matters. The locked row allows 1 dB for the whole amplifier, so the output stage stays in class A
+at 24 mA from a 0.3 k feed, and the efficiency attempts of benches/attempts/ (12 mA, 18 mA, the
+driver at 9 mA) keep the record of what the lower currents cost.
+
+## The references at a quarter of the density lost the resistor corners
+With six references at 0.2 mA (a quarter of the output stage's density) and an rsil emitter
+resistor making up the Vbe step, the output stage current was 19.85 mA, 17 % low, at the ss_bcs
+crossing (bias bench, schematic core, on 7cdbcdd), and the gain drop at 6 dBm out there reached
+1.31 dB (compress at ss_bcs, core extracted). The step between the densities does not scale with
+the rsil sheet, which moves 14 % either way at the kit's resistor corners, and the reference's
+emitter carried 116 mV where the stage's own ballast needs 32 mV. Each stage now has two
+references near its density: 0.8 mA each for the output stage (its own density, so the two
+emitter drops are the same 33 mV and scale together) and 0.6 mA each for the driver (half its
+density). The stage currents then hold within 4.5 % (output) and 9.6 % (driver) at the five
+crossings, and within 4.6 % at the four corners (bias bench, schematic core, on a2d735b). The
+price is 0.8 mA more IREF copies and a wider spread over mismatch (mismatch_aim in
+signoff/pending). This repeats an earlier note, "A resistor step cannot follow the HBT corners":
+the step must stay small whatever sets the references' density.
+
+## The emitter ballast against the kit's area draw
+The kit draws each npn13G2's area from one 10 % Gaussian, and the area scales the device's own
+emitter resistance with its saturation current, so only a resistor outside the device holds it to
+its share. With 8 ohm of rsil under each lower emitter (about 32 mV at 4 mA) the highest device of
+the output stage sat 17.2 % above the stage's mean in one of the 8 samples at slow, 85 C (thermal
+bench, core extracted, in the clean-clone .ci/run at 7cdbcdd). Two larger ballasts were run on the
+schematic at slow over 8 samples: 12 ohm gave 13.6 % and 16 ohm 11.9 % (with the reference retuned
+for 24 mA), but 16 ohm added 0.11 dB to the gain drop at 6 dBm out at slow (compress, schematic).
+The ballast stays at 8 ohm; on the redrawn core the worst device is 11.45 % above the mean (row
+device_spread in the spec run on a2d735b, core extracted), which is the same ballast with the
+samples' draws falling on other devices, so the margin to 15 % is a matter of the draws. The
+stage current changes by 0.02 % or less across -20 to 85 C (row stage_current_smooth), so the
+self-heating loop does not run away.
+
+## A low feed let the power-down interlock latch awake
+With the output stage fed through 0.3 k, a 2 um pull-down on its base could not hold the base
+down against a reference that was already running, and at fast the wake interlock saw the base
+rise, latched its release and held con high, so the wake start rows failed (wake bench at fast,
+scratch). The stage-base pull-downs on base_off are now 32 um (output stage) and 6 um (driver),
+sized to hold each base under 0.15 V against the full reference current through its feed.
