@@ -434,15 +434,17 @@ reviewers' figures. Those still open stand on the pending list under the key nam
      - The bias draws 3.15 mA against the 2.5 mA aim of E1, and DC power reached 81.10 mW at tt
        over the 8 samples against its 80 mW aim.
      - design aim missed by a little
-     - Open: trim the copy and pgate lines, or keep the figures as the aim's record
+     - Open: the references now take 2.8 mA of copies so that the stage currents hold at the
+       resistor corners, and DC power is 82.00 mW at tt over the 8 samples on a2d735b
        (bias_overhead).
      - dc_power over 8 samples.
    * - G6
      - The class-AB attempt ran with the matches of the class-A stage, so its gain drop and OP1dB
        at slow belong to a mis-loaded stage, and the row's claim to be out of reach was not shown.
      - out-of-reach claim not shown
-     - Open: a fourth attempt with the output load set for its peak current. The pending reason no
-       longer claims the row out of reach (pae_stretch).
+     - Partly fixed: the class-AB attempt of benches/attempts/ now has its matches retuned with the
+       output collector's load aimed at 65 ohm; its `make efficiency` record is still to be run on
+       this design (pae_stretch, records_stale).
      - `make efficiency`.
    * - G7
      - With VCC ramped up and VDDL at 0 V, the level shifters' latches rest half-way, VCC draws 20
@@ -455,3 +457,108 @@ reviewers' figures. Those still open stand on the pending list under the key nam
        the run of the README's table.
      - supply_order_current, supply_order_enables and supply_order_asleep at every corner, and the
        two current rows also at fast and 85 C.
+
+Review of the drawn and retuned macro
+-------------------------------------
+
+Held on the drawn core, the drawn driver and the retuned matches. The cases are recorded as H1 to
+H6; those still open stand on the pending list under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - H1
+     - The gain drop at 6 dBm out was 0.81 dB at slow and 0.98 dB at the ss_bcs crossing, OP1dB
+       6.64 dBm at slow, with both stages fed through about five times their r_pi.
+     - locked row with 0.02 dB of margin at a crossing
+     - Partly fixed. Both stages are fed through low resistances (0.3 k for the output stage, 4 k
+       for the driver), the output stage has six lower devices each on its own emitter ballast, and
+       the references stand near their stages' densities so that the stage currents hold at the
+       resistor corners. The gain drop is 0.85 dB at slow and 1.003 dB at ss_bcs on a2d735b
+       (compression_margin, crossing_compression_margin).
+     - compression at slow; compress at ss_bcs; device_spread and stage_current_smooth.
+   * - H2
+     - abs(S22) spread with a sigma of 0.65 to 0.72 dB over 30 mismatch samples at tt.
+     - own row at risk at slow over mismatch
+     - Partly fixed. Six upper devices of Nx = 5 in place of three of Nx = 10, and the matches
+       retuned with the spread as a target: sigma 0.29 to 0.47 dB over the 8 samples of each corner
+       (sparam, a2d735b); `make s22-mismatch` not yet run again (s22_spread).
+     - s22 at every corner; `make s22-mismatch`.
+   * - H3
+     - A 20 ns VCC ramp with EN already high let both stages' upper devices conduct at 1.87 to
+       1.98 V.
+     - 1.5 V rule broken at power-up
+     - Fixed. cells/wake_interlock.sp compares each cascode base with the stack's target node,
+       latches the release until cb_en falls and holds the bases down while VCC is too low; 1.38 V
+       at worst at fast and the macro settled awake at every corner (spec run on a2d735b).
+     - vcc_ramp_vce and vcc_ramp_awake at every corner.
+   * - H4
+     - signoff wrote the driver's ten lower devices as one whenever their count equalled an Nx of
+       the schematic.
+     - own binding row at risk from a tool artefact
+     - Fixed in the drawing: the driver's upper device is two of Nx = 5, so no Nx of the schematic
+       equals ten and the extraction keeps its ten devices.
+     - bias_driver_mismatch on the extracted netlist.
+   * - H5
+     - The efficiency record predated the drawn core and the retuned matches.
+     - record one design old
+     - Open: the attempts (class_ab, output_18ma, driver_9ma) are patches on this design with their
+       matches retuned; `make efficiency` not yet run again (pae_stretch, records_stale).
+     - `make efficiency`.
+   * - H6
+     - The locked compression row bounded the gain at 6 dBm only from one side.
+     - locked row looser than the specification
+     - Fixed. The lock bounds the row both ways, and the own crossing row follows it.
+     - compression at slow; crossing_compression.
+
+Review of the output-stage plan
+-------------------------------
+
+Held on the plan of the output stage's feed, load line and class AB, by hand from the kit's HBT
+model card. The cases are recorded as J1 to J5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - J1
+     - A feed of r_pi at beta 1000 counted neither the emitter resistance nor beta at slow.
+     - compression row missed at slow
+     - The feeds were set by the stage sweep at slow (benches/stage_sweep.py): 0.3 k for the output
+       stage; at 60 GHz the stage's transconductance saturates with current, so the stage stays in
+       class A at 24 mA (design notes, "Class AB gives up gain at 60 GHz").
+     - compression at slow; `make stage-sweep`.
+   * - J2
+     - A low feed degenerates the mirror less, so the stage current follows the devices' Vbe draws.
+     - own bias rows at risk over mismatch
+     - Open against the 7 % aim: two references a stage near their stages' densities, sigma 4.0 %
+       (output stage) over 30 samples on the schematic (mismatch_aim); the 8-sample rows hold.
+     - bias_output_mismatch and bias_driver_mismatch; `make mismatch`.
+   * - J3
+     - A follower on a reference collector starved the PMOS copies at slow_cold.
+     - bias rows at slow_cold
+     - Not built: each reference stays diode-connected through its base resistor.
+     - bias at slow_cold.
+   * - J4
+     - A fixed threshold cannot release the stage bases at both 1.9 and 2.1 V.
+     - no wake at one supply end
+     - Fixed as planned: each cascode base compared with the stack's target node, the release
+       latched, the bases held down at low VCC.
+     - wake rows; vcc_ramp_vce and vcc_ramp_awake.
+   * - J5
+     - The plan's power budget did not add up.
+     - stretch row's budget wrong
+     - The plan's table was corrected; the design stays in class A, DC power 82.0 mW at tt over 8
+       samples on a2d735b (bias_overhead, pae_stretch).
+     - dc_power; `make efficiency`.
