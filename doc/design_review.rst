@@ -435,8 +435,8 @@ reviewers' figures. Those still open stand on the pending list under the key nam
        over the 8 samples against its 80 mW aim.
      - design aim missed by a little
      - Open: the references now take 2.8 mA of copies so that the stage currents hold at the
-       resistor corners, and DC power is 82.00 mW at tt over the 8 samples on a2d735b
-       (bias_overhead).
+       resistor corners, and DC power is 82.00 mW at tt over the 8 samples (spec run on a2d735b, core and driver
+       extracted; bias_overhead).
      - dc_power over 8 samples.
    * - G6
      - The class-AB attempt ran with the matches of the class-A stage, so its gain drop and OP1dB
@@ -480,15 +480,17 @@ H6; those still open stand on the pending list under the key named.
      - Partly fixed. Both stages are fed through low resistances (0.3 k for the output stage, 4 k
        for the driver), the output stage has six lower devices each on its own emitter ballast, and
        the references stand near their stages' densities so that the stage currents hold at the
-       resistor corners. The gain drop is 0.85 dB at slow and 1.003 dB at ss_bcs on a2d735b
-       (compression_margin, crossing_compression_margin).
+       resistor corners. The gain drop is 0.85 dB at slow and 1.003 dB at ss_bcs (spec run and
+       compress at ss_bcs on a2d735b, core and driver extracted; compression_margin,
+       crossing_compression_margin).
      - compression at slow; compress at ss_bcs; device_spread and stage_current_smooth.
    * - H2
      - abs(S22) spread with a sigma of 0.65 to 0.72 dB over 30 mismatch samples at tt.
      - own row at risk at slow over mismatch
      - Partly fixed. Six upper devices of Nx = 5 in place of three of Nx = 10, and the matches
        retuned with the spread as a target: sigma 0.29 to 0.47 dB over the 8 samples of each corner
-       (sparam, a2d735b); `make s22-mismatch` not yet run again (s22_spread).
+       (sparam on a2d735b, core and driver extracted); `make s22-mismatch` not yet run again
+       (s22_spread).
      - s22 at every corner; `make s22-mismatch`.
    * - H3
      - A 20 ns VCC ramp with EN already high let both stages' upper devices conduct at 1.87 to
@@ -496,7 +498,8 @@ H6; those still open stand on the pending list under the key named.
      - 1.5 V rule broken at power-up
      - Fixed. cells/wake_interlock.sp compares each cascode base with the stack's target node,
        latches the release until cb_en falls and holds the bases down while VCC is too low; 1.38 V
-       at worst at fast and the macro settled awake at every corner (spec run on a2d735b).
+       at worst at fast and the macro settled awake at every corner (spec run on a2d735b, core
+       and driver extracted).
      - vcc_ramp_vce and vcc_ramp_awake at every corner.
    * - H4
      - signoff wrote the driver's ten lower devices as one whenever their count equalled an Nx of
@@ -560,5 +563,5 @@ model card. The cases are recorded as J1 to J5.
      - The plan's power budget did not add up.
      - stretch row's budget wrong
      - The plan's table was corrected; the design stays in class A, DC power 82.0 mW at tt over 8
-       samples on a2d735b (bias_overhead, pae_stretch).
+       samples (spec run on a2d735b, core and driver extracted; bias_overhead, pae_stretch).
      - dc_power; `make efficiency`.

@@ -223,8 +223,9 @@ These are not met, or not covered:
   still from an earlier design.
 - At slow the gain drop at 6 dBm out is 0.85 dB, against the 0.7 dB margin that the design aims to
   keep under the 1 dB limit, and at the ss_bcs crossing (ss devices, bcs passives, 1.9 V, 85 C) it
-  is 1.003 dB (`signoff sim` compress at ss_bcs on a2d735b). OP1dB at slow is 6.46 dBm against the
-  7 dBm design target (`signoff sim` compress at slow on a2d735b). The output match loses about
+  is 1.003 dB (`signoff sim` compress at ss_bcs on a2d735b, core and driver extracted). OP1dB at slow
+  is 6.46 dBm against the 7 dBm design target (`signoff sim` compress at slow on a2d735b, core and
+  driver extracted). The output match loses about
   1.8 dB on the drawn collector.
 - The driver's P1dB into its interstage at slow (row driver_p1db) is under the 6 dBm of its design
   budget; the table gives the figure of this run.

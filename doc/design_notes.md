@@ -722,7 +722,7 @@ emitter carried 116 mV where the stage's own ballast needs 32 mV. Each stage now
 references near its density: 0.8 mA each for the output stage (its own density, so the two
 emitter drops are the same 33 mV and scale together) and 0.6 mA each for the driver (half its
 density). The stage currents then hold within 4.5 % (output) and 9.6 % (driver) at the five
-crossings, and within 4.6 % at the four corners (bias bench, schematic core, on a2d735b). The
+crossings, and within 4.5 % at the four corners (bias bench, schematic core, on a2d735b). The
 price is 0.8 mA more IREF copies and a wider spread over mismatch (mismatch_aim in
 signoff/pending). This repeats an earlier note, "A resistor step cannot follow the HBT corners":
 the step must stay small whatever sets the references' density.
@@ -732,9 +732,10 @@ The kit draws each npn13G2's area from one 10 % Gaussian, and the area scales th
 emitter resistance with its saturation current, so only a resistor outside the device holds it to
 its share. With 8 ohm of rsil under each lower emitter (about 32 mV at 4 mA) the highest device of
 the output stage sat 17.2 % above the stage's mean in one of the 8 samples at slow, 85 C (thermal
-bench, core extracted, in the clean-clone .ci/run at 7cdbcdd). Two larger ballasts were run on the
-schematic at slow over 8 samples: 12 ohm gave 13.6 % and 16 ohm 11.9 % (with the reference retuned
-for 24 mA), but 16 ohm added 0.11 dB to the gain drop at 6 dBm out at slow (compress, schematic).
+bench, core extracted, in the clean-clone .ci/run at 7cdbcdd). Two larger ballasts were run as
+scratch edits of the schematic on 7cdbcdd, thermal bench at slow over 8 samples: 12 ohm gave 13.6 %
+with the stage current left to fall to 21.4 mA, and 16 ohm 11.9 % with the reference retuned for
+24 mA, but 16 ohm added 0.11 dB to the gain drop at 6 dBm out at slow (compress, schematic).
 The ballast stays at 8 ohm; on the redrawn core the worst device is 11.45 % above the mean (row
 device_spread in the spec run on a2d735b, core extracted), which is the same ballast with the
 samples' draws falling on other devices, so the margin to 15 % is a matter of the draws. The
@@ -745,5 +746,5 @@ self-heating loop does not run away.
 With the output stage fed through 0.3 k, a 2 um pull-down on its base could not hold the base
 down against a reference that was already running, and at fast the wake interlock saw the base
 rise, latched its release and held con high, so the wake start rows failed (wake bench at fast,
-scratch). The stage-base pull-downs on base_off are now 32 um (output stage) and 6 um (driver),
+a scratch run on an uncommitted tree, not kept). The stage-base pull-downs on base_off are now 32 um (output stage) and 6 um (driver),
 sized to hold each base under 0.15 V against the full reference current through its feed.
