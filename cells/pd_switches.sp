@@ -17,7 +17,7 @@ xmn_bias_set bias_hv_n bias_en vss vss sg13_hv_nmos w=6u l=0.45u ng=1 ad=2.04p a
 xmn_bias_reset bias_hv bias_inv vss vss sg13_hv_nmos w=6u l=0.45u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xmp_bias_latch_n bias_hv_n bias_hv vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; weak latch
 xmp_bias_latch bias_hv bias_hv_n vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xr_bias_hold bias_hv vss vss rhigh w=0.5u l=100u b=0 ; as xr_cb_hold
+xr_bias_hold bias_hv vss vss rhigh w=0.5u l=100u b=0 ; as xr_cb_hold, but only for a VCC ramp of 1 us or longer: on a faster one xc_ahead_delay holds bias_hv_n down and the latch sets
 
 * bias enables
 xmp_bon bon bias_hv_n vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives about 0.1 pF of gates

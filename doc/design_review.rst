@@ -451,10 +451,11 @@ reviewers' figures. Those still open stand on the pending list under the key nam
        to 104 uA across the corners and boff falls to about 0.1 V, which releases the stage-base
        pull-downs.
      - no defined state at power-up
-     - Fixed. A 320 k rhigh from cb_hv and from bias_hv to ground holds each latch asleep while VCC
-       rises without VDDL, and draws current only while awake. With VDDL absent VCC now draws at
-       most 5.3 nA (fast and 85 C) and the enables rest on their asleep rails at every corner, in
-       the run of the README's table.
+     - Fixed for VCC ramps of 1 us or longer; a faster ramp with VDDL absent still sets the bias_en
+       latch (datasheet, Operation). A 320 k rhigh from cb_hv and from bias_hv to ground holds each
+       latch asleep and draws current only while awake. On the 1 us ramp VCC draws at most 7.1 nA
+       (fast and 85 C) and the enables rest on their asleep rails at every corner, in the run of the
+       README's table.
      - supply_order_current, supply_order_enables and supply_order_asleep at every corner, and the
        two current rows also at fast and 85 C.
 

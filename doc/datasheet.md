@@ -67,11 +67,14 @@ falling drops bias_en and READY first and cb_en two cycles later. RST_N clears e
 once, and an interlock in the VCC domain still releases the cascode bases only after the bias lines
 are down.
 
-VCC can come up before VDDL. A high-value pull-down on each level-shifter latch then holds the
-macro asleep, and once VDDL is up RST_N keeps it there.
+VCC can come up before VDDL if it ramps over 1 us or longer. A high-value pull-down on each
+level-shifter latch then holds the macro asleep, and once VDDL is up RST_N keeps it there. A faster
+VCC ramp with VDDL at 0 V fails: the bias_en level-shifter latch can set, and VCC then draws far
+more than the power-down current until VDDL is up with RST_N low.
 
-The wake transients of the model bench (`make model-params` at tree 3648dec, core and driver
-extracted, EN 1 ns after a clock edge, each edge read at half its swing) give these times after EN:
+The wake transients of the model bench at tree 3648dec, an earlier design, which woke more slowly
+than this one (row model_wake_time below), give these times after EN (`make model-params`, core and
+driver extracted, EN 1 ns after a clock edge, each edge read at half its swing):
 
 | Step | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
@@ -181,9 +184,9 @@ From the clean-clone `.ci/run` at commit 8499e8c with an empty HOME (14 min 14 s
 | sequencer_route | detailed-route and DRC violations of the routed sequencer |
 | sleep_vce | highest collector-emitter voltage of any conducting HBT on entering power-down by EN, by RST_N, and by RST_N with bias_en 1 ns late |
 | ringing | late over early ringing after current kicks at the interstage and both middle nodes, awake |
-| supply_order_current | VCC current with VCC up and VDDL at 0 V, after VCC has settled |
-| supply_order_current_hot | VCC current with VCC up and VDDL at 0 V, fast devices at 2.1 V and 85 C |
-| supply_order_enables | con, coff, bon and boff with VDDL at 0 V, worst distance from their asleep rail as a share of VCC |
+| supply_order_current | VCC current with VCC ramped over 1 us and VDDL at 0 V, after VCC has settled |
+| supply_order_current_hot | VCC current with VCC ramped over 1 us and VDDL at 0 V, fast devices at 2.1 V and 85 C |
+| supply_order_enables | con, coff, bon and boff with VCC ramped over 1 us and VDDL at 0 V, worst distance from their asleep rail as a share of VCC |
 | supply_order_asleep | current of VCC and VDDL together once VDDL is up with RST_N low and the clock running |
 | supply_order_asleep_hot | current of VCC and VDDL together once VDDL is up with RST_N low, fast devices at 2.1 V and 85 C |
 | vcc_ramp_vce | highest collector-emitter voltage of any conducting HBT as VCC ramps in over 20 ns under a sequencer that has already raised both enables, and until the macro has settled awake |
@@ -283,7 +286,14 @@ The sequencer after the stock ORFS flow, 120 um square with an 85 um core
 
 `model/sikpa.sv` holds module sikpa_model with ports cb_en and bias_en (from the sequencer),
 rfin_v (peak amplitude of the wave into RFIN), rfout_v (peak amplitude into the 50 ohm load) and
-icc_a (VCC current). Compile it with the parameters of one corner:
+icc_a (VCC current).
+
+The parameter files committed in `model/params/` come from tree 3648dec, an earlier design. Their
+gain at 60 GHz is 1.7 to 2.3 dB above this design's S21 at tt, slow and slow_cold, which is outside
+the specification's 1 dB, until `make model-params` is run again. The model_s21 row judges the
+parameters that the model bench fits in the CI run.
+
+Compile the model with the parameters of one corner:
 
     iverilog -g2012 -DSIKPA_PARAMS='"model/params/slow.svh"' model/sikpa.sv ...
 

@@ -607,10 +607,12 @@ the capacitance of cb_hv (the 12 um set device and the con gates), so cb_hv foll
 cb_hv_n was left at a mid-rail level set by leakage, with the unpowered VDDL inverters letting cb_en
 and bias_en float to 0.1 to 0.2 V. The gates behind the latches drew 20 to 104 uA from VCC and boff
 fell to about 0.06 V, which released the stage-base pull-downs (supply_order bench before the fix).
-A 100 um rhigh from cb_hv and from bias_hv to ground (about 320 k) now holds each latch asleep from
-the start of the ramp. It conducts from 0 V, which a long NMOS with its gate on VCC does not, and it
-has no voltage across it asleep. With VDDL absent VCC now draws at most 5.3 nA, at fast and 85 C
-(supply_order rows in the run of the README's table), and each resistor costs 4 to 10 uA awake.
+A 100 um rhigh from cb_hv and from bias_hv to ground (about 320 k) now holds each latch asleep
+while VCC ramps over 1 us; a much faster VCC ramp still sets the bias_en latch, because the ahead
+delay's 0.1 pF holds bias_hv_n down. The resistor conducts from 0 V, which a long NMOS with its gate
+on VCC does not, and it has no voltage across it asleep. With VDDL absent and the 1 us ramp, VCC now
+draws at most 7.1 nA, at fast and 85 C (supply_order rows in the run of the README's table), and
+each resistor costs 4 to 10 uA awake.
 
 ## The matches held S22 at the crossings only with loss
 With the core and the driver drawn and the matches as retuned for them, abs(S22) from 57 to 64 GHz
