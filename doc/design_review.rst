@@ -455,7 +455,7 @@ reviewers' figures. Those still open stand on the pending list under the key nam
        latch (datasheet, Operation). A 320 k rhigh from cb_hv and from bias_hv to ground holds each
        latch asleep and draws current only while awake. On the 1 us ramp VCC draws at most 7.1 nA
        (fast and 85 C) and the enables rest on their asleep rails at every corner, in the run of the
-       README's table.
+       README's table (core and driver extracted).
      - supply_order_current, supply_order_enables and supply_order_asleep at every corner, and the
        two current rows also at fast and 85 C.
 

@@ -34,9 +34,8 @@ sequencer is `rtl/sequencer.sv`. The macro's top level, with the synthesised seq
 cells, is `cells/sikpa_top.sp`. A real-number model of the amplifier, `model/sikpa.sv`, is fitted at
 each corner by the model bench, and the sequencer's self-checking testbench (`rtl/bench/`) runs it
 against every corner's parameters. The parameter files committed in `model/params/` come from
-tree 3648dec, an earlier design. Their gain at 60 GHz is 1.7 to 2.3 dB above this design's S21 at
-tt, slow and slow_cold, which is outside the specification's 1 dB, until `make model-params` is run
-again. The model_s21 row judges the parameters that the model bench fits in the CI run.
+tree 3648dec, an earlier design, and miss the specification's 1 dB S21 agreement at tt, slow and
+slow_cold until `make model-params` is run again (datasheet, Real-number model).
 
 ## Results
 

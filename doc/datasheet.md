@@ -289,9 +289,10 @@ rfin_v (peak amplitude of the wave into RFIN), rfout_v (peak amplitude into the 
 icc_a (VCC current).
 
 The parameter files committed in `model/params/` come from tree 3648dec, an earlier design. Their
-gain at 60 GHz is 1.7 to 2.3 dB above this design's S21 at tt, slow and slow_cold, which is outside
-the specification's 1 dB, until `make model-params` is run again. The model_s21 row judges the
-parameters that the model bench fits in the CI run.
+gain at 60 GHz is 1.7 to 2.3 dB above this design's S21 at tt, slow and slow_cold (row s21 in the
+table under Performance, core and driver extracted), which is outside the specification's 1 dB,
+until `make model-params` is run again. The model_s21 row judges the parameters that the model
+bench fits in the CI run.
 
 Compile the model with the parameters of one corner:
 

@@ -611,8 +611,8 @@ A 100 um rhigh from cb_hv and from bias_hv to ground (about 320 k) now holds eac
 while VCC ramps over 1 us; a much faster VCC ramp still sets the bias_en latch, because the ahead
 delay's 0.1 pF holds bias_hv_n down. The resistor conducts from 0 V, which a long NMOS with its gate
 on VCC does not, and it has no voltage across it asleep. With VDDL absent and the 1 us ramp, VCC now
-draws at most 7.1 nA, at fast and 85 C (supply_order rows in the run of the README's table), and
-each resistor costs 4 to 10 uA awake.
+draws at most 7.1 nA, at fast and 85 C (supply_order rows in the run of the README's table, core
+and driver extracted), and each resistor costs 4 to 10 uA awake.
 
 ## The matches held S22 at the crossings only with loss
 With the core and the driver drawn and the matches as retuned for them, abs(S22) from 57 to 64 GHz
